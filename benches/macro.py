@@ -1,0 +1,55 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tdc_measure as tdc
+
+QUIET_BEFORE_RISE_NS = 9.0
+
+
+def figures(table):
+    vdd = tdc.column(table, "vdd")[0]
+    records = tdc.periods(table, vdd)
+    errors = tdc.sequence_errors(records)
+    if errors:
+        raise tdc.MeasureError("; ".join(errors))
+    hits = tdc.measured_hits(records)
+    missed = tdc.unmeasured_hits(records, hits)
+    if missed:
+        raise tdc.MeasureError("hits inside the window were not measured: " + ", ".join(missed))
+    if len(hits) < 2:
+        raise tdc.MeasureError(f"{len(hits)} measured hits, two needed")
+
+    # HIT ENERGY AGAINST AN IDLE PERIOD
+    idle = records[-1]
+    if tdc.mode_name(idle) != "toa" or idle["strobed"] or idle["hits"]:
+        raise tdc.MeasureError("the last period is not idle")
+    quiet = QUIET_BEFORE_RISE_NS * 1e-9
+    period = tdc.PERIOD_NS * 1e-9
+    idle_energy = tdc.energy_j(table, idle["rise"] - quiet, idle["rise"] - quiet + period, vdd)
+    start = hits[0]["rise"] - quiet
+    hit_energy = tdc.energy_j(table, start, start + 3 * period, vdd) - 3 * idle_energy
+
+    result = {
+        "interval_error_lsb": tdc.interval_error_lsb(hits[0], hits[1]),
+        "toa_error_lsb": tdc.window_error_lsb(hits),
+        "power_uw": tdc.average_power_w(idle_energy, hit_energy) * 1e6,
+        "idle_uw": idle_energy / period * 1e6,
+        "hit_energy_pj": hit_energy * 1e12,
+        "hits": len(hits),
+        "bubbles": max(record["bubbles"] for record in records),
+    }
+    for number, hit in enumerate(hits, start=1):
+        result[f"hit{number}_lead_ps"] = hit["lead_ps"]
+        result[f"hit{number}_taps"] = hit["taps"]
+        result[f"hit{number}_cal1"] = hit["cal1"]
+        result[f"hit{number}_cal2"] = hit["cal2"]
+        result[f"hit{number}_toa_ps"] = hit["toa_ps"]
+    return result
+
+
+if __name__ == "__main__":
+    try:
+        tdc.print_figures(figures(tdc.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "macro.txt"))))
+    except (tdc.MeasureError, KeyError) as error:
+        sys.exit(f"macro: {error}")

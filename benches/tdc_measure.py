@@ -1,0 +1,251 @@
+import math
+
+PERIOD_NS = 25.0
+CAL_SPACING_PS = 1562.5
+CAL1_STROBE_LEAD_PS = 781.25
+WINDOW_PS = 2000.0
+TAPS = 144
+READ_BEFORE_FALL_NS = 0.25
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"{path} repeats a column name")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: '{field}' is not a number")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {name} is {field}")
+            columns[name].append(value)
+    time = columns.get("time")
+    if time is None:
+        raise MeasureError(f"{path} has no time column")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+# WAVEFORMS
+
+def crossings(time, values, level, rising):
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def logic_level(volts, vdd, name="a node"):
+    if volts > 0.8 * vdd:
+        return 1
+    if volts < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"{name} is undecided at {volts:.3f} V")
+
+
+def thermometer(bits):
+    """Returns the count of ones and the count of bubbles (a one after a zero)."""
+    bubbles = sum(1 for earlier, later in zip(bits, bits[1:]) if earlier == 0 and later == 1)
+    return sum(bits), bubbles
+
+
+# PERIODS
+
+def periods(table, vdd, taps=TAPS, start=None):
+    """One record for each CLK rise T after start that has a following fall, read at that fall."""
+    time = column(table, "time")
+    half = vdd / 2
+    rises = crossings(time, column(table, "clk"), half, True)
+    falls = crossings(time, column(table, "clk"), half, False)
+    pulse_edges = crossings(time, column(table, "pulse"), half, True) if "pulse" in table else []
+    records = []
+    for rise in rises:
+        if start is not None and rise < start:
+            continue
+        following = [fall for fall in falls if fall > rise]
+        if not following:
+            continue
+        fall = following[0]
+        earlier = [edge for edge in falls if edge < rise]
+        opened = earlier[-1] if earlier else time[0]
+        read = fall - READ_BEFORE_FALL_NS * 1e-9
+        bits = [logic_level(value_at(time, column(table, f"therm{k}"), read), vdd, f"therm{k}")
+                for k in range(taps)]
+        ones, bubbles = thermometer(bits)
+        records.append({
+            "rise": rise,
+            "fall": fall,
+            "cal1": logic_level(value_at(time, column(table, "cal1"), rise), vdd, "cal1"),
+            "cal2": logic_level(value_at(time, column(table, "cal2"), rise), vdd, "cal2"),
+            "strobed": logic_level(value_at(time, column(table, "strobed"), read), vdd, "strobed"),
+            "taps": ones,
+            "bubbles": bubbles,
+            "hits": [edge for edge in pulse_edges if opened < edge <= rise],
+        })
+    return records
+
+
+def mode_name(record):
+    if record["cal1"] and record["cal2"]:
+        raise MeasureError(f"both calibration modes at {record['rise'] * 1e9:.2f} ns")
+    return "cal1" if record["cal1"] else "cal2" if record["cal2"] else "toa"
+
+
+def sequence_errors(records, taps=TAPS):
+    """Compares each period with the plan: one launch a period, and CAL1 and CAL2 after a hit."""
+    errors = []
+    expected = "toa"
+    for record in records:
+        mode = mode_name(record)
+        stamp = f"period at {record['rise'] * 1e9:.2f} ns"
+        if mode != expected:
+            errors.append(f"{stamp}: mode {mode}, expected {expected}")
+        should_strobe = expected != "toa" or bool(record["hits"])
+        if bool(record["strobed"]) != should_strobe:
+            errors.append(f"{stamp}: strobed {record['strobed']}, expected {int(should_strobe)}")
+        if expected == "toa":
+            expected = "cal1" if should_strobe and record["taps"] < taps else "toa"
+        else:
+            expected = "cal2" if expected == "cal1" else "toa"
+    return errors
+
+
+# CONVERSION
+
+def toa_ps(taps, cal1, cal2):
+    if cal2 <= cal1:
+        raise MeasureError(f"calibration codes {cal1} and {cal2} do not rise")
+    return 1218.75 - (taps - cal1) * CAL_SPACING_PS / (cal2 - cal1)
+
+
+def measured_hits(records):
+    """Hits whose TOA, CAL1 and CAL2 periods were all strobed, with their leads from the PULSE edge."""
+    hits = []
+    for index, record in enumerate(records[:-2]):
+        if mode_name(record) != "toa" or not record["strobed"] or not record["hits"]:
+            continue
+        first, second = records[index + 1], records[index + 2]
+        if mode_name(first) != "cal1" or mode_name(second) != "cal2":
+            continue
+        if not first["strobed"] or not second["strobed"]:
+            raise MeasureError(f"the hit at {record['rise'] * 1e9:.2f} ns lost a calibration code")
+        lead = (record["rise"] - record["hits"][0]) * 1e12
+        hits.append({
+            "rise": record["rise"],
+            "lead_ps": lead,
+            "taps": record["taps"],
+            "cal1": first["taps"],
+            "cal2": second["taps"],
+            "toa_ps": toa_ps(record["taps"], first["taps"], second["taps"]),
+            "bin_ps": CAL_SPACING_PS / (second["taps"] - first["taps"]),
+        })
+    return hits
+
+
+def unmeasured_hits(records, hits):
+    """TOA periods with an edge inside the window that gave no calibrated hit."""
+    measured = {hit["rise"] for hit in hits}
+    missed = []
+    for record in records:
+        if mode_name(record) != "toa" or not record["hits"]:
+            continue
+        lead = (record["rise"] - record["hits"][0]) * 1e12
+        if 0 < lead <= WINDOW_PS and record["rise"] not in measured:
+            missed.append(f"lead {lead:.0f} ps at {record['rise'] * 1e9:.2f} ns")
+    return missed
+
+
+def interval_error_lsb(first, second):
+    """Error of the measured interval between two hits, in bins of their own calibrations."""
+    measured = second["toa_ps"] - first["toa_ps"]
+    actual = first["lead_ps"] - second["lead_ps"]
+    bin_ps = (first["bin_ps"] + second["bin_ps"]) / 2
+    return abs(measured - actual) / bin_ps
+
+
+def window_error_lsb(hits):
+    """Worst error of TOA_PS against the edge time after T - 2 ns, in bins."""
+    if not hits:
+        raise MeasureError("no measured hit")
+    return max(abs(hit["toa_ps"] - (WINDOW_PS - hit["lead_ps"])) / hit["bin_ps"] for hit in hits)
+
+
+def swept_bin(leads_ps, taps):
+    """Least-squares bin and offset from a swept edge: taps x bin = lead + offset."""
+    if len(leads_ps) != len(taps):
+        raise MeasureError("leads and codes differ in number")
+    if len(set(taps)) < 3:
+        raise MeasureError("a swept edge needs at least three distinct codes")
+    count = len(taps)
+    mean_lead = sum(leads_ps) / count
+    mean_taps = sum(taps) / count
+    spread = sum((lead - mean_lead) ** 2 for lead in leads_ps)
+    slope = sum((lead - mean_lead) * (code - mean_taps) for lead, code in zip(leads_ps, taps)) / spread
+    if slope <= 0:
+        raise MeasureError("the code does not rise with lead")
+    bin_ps = 1 / slope
+    return bin_ps, mean_taps * bin_ps - mean_lead
+
+
+# ENERGY
+
+def energy_j(table, start, stop, vdd):
+    """Supply energy between two instants from the cumulative supply charge."""
+    time, charge = column(table, "time"), column(table, "charge")
+    return vdd * (value_at(time, charge, stop) - value_at(time, charge, start))
+
+
+def average_power_w(idle_energy, hit_energy, hits_per_second=400e3):
+    return idle_energy / (PERIOD_NS * 1e-9) + hits_per_second * hit_energy
+
+
+# FIGURES
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
