@@ -3,8 +3,9 @@ hipstrobe calibration: swept TOA edge and one CAL1, CAL2 pair on the shaper and 
 .include $ROOT/cells/hipstrobe.spice
 
 * Each run starts with CLK high (line reset held), CLK falls at 0.5 ns to arm the line and
-* rises at T = 4.5 ns. The mode pins come from the bench. The codes are read at T + 2 ns.
-.param lead=1n cal1_on=0 cal2_on=0
+* rises at T = 4.5 ns. The mode pins come from the bench. The codes are read at T + 1.5 ns.
+* The runs change the sources with alter, since alterparam and reset would expand and parse
+* the netlist again (about 50 s a run).
 
 * SUPPLY AND SOURCES
 VDDV vddv 0 {vdd}
@@ -13,13 +14,13 @@ RCLK clk_s clk 500
 VCALA cal_s cal_m pulse(0 {vdd} 1.335n 80p 80p 0.70125n 25n)
 VCALB cal_m 0 pulse(0 {vdd} 2.8975n 80p 80p 0.70125n 25n)
 RCAL cal_s calclk 500
-VPULSE pulse_s 0 pwl(0 0 {4.46n-lead} 0 {4.54n-lead} {vdd})
+VPULSE pulse_s 0 pwl(0 0 2.46n 0 2.54n {vdd})
 RPULSE pulse_s pulse 500
 VRST rst_s 0 pwl(0 0 0.21n 0 0.29n {vdd})
 RRST rst_s rstn 500
-VCAL1 cal1_s 0 {cal1_on*vdd}
+VCAL1 cal1_s 0 0
 RCAL1 cal1_s cal1 500
-VCAL2 cal2_s 0 {cal2_on*vdd}
+VCAL2 cal2_s 0 0
 RCAL2 cal2_s cal2 500
 
 * SHAPER AND LINE
@@ -58,30 +59,34 @@ XEL15 q120 q121 q122 q123 q124 q125 q126 q127 vddv 0 encoder_load8
 XEL16 q128 q129 q130 q131 q132 q133 q134 q135 vddv 0 encoder_load8
 XEL17 q136 q137 q138 q139 q140 q141 q142 q143 vddv 0 encoder_load8
 
-.tran 10p 6.5n
+.tran 50p 6n
 
 .control
 save v(vddv)
 let k = 0
-while k < 144
+while k lt 144
   save v(q$&k)
   let k = k + 1
 end
-* SWEPT EDGE: 16 leads from 50 ps to 2000 ps
+* SWEPT EDGE: 16 leads from 2000 ps down to 50 ps
 let run = 0
-while run < 16
-  let lead = 50e-12 + 130e-12 * run
-  alterparam lead = $&lead
-  reset
-  tran 10p 6.5n
-  if run = 0
+while run lt 16
+  let lead = 2e-9 - 130e-12 * run
+  if run gt 0
+    let start = 4.46e-9 - lead
+    let top = 4.54e-9 - lead
+    alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
+  end
+  tran 50p 6n
+  if run eq 0
     let supply = v(vddv)[0]
-    echo vdd $&supply > calibration.txt
+    set supply = $&supply
+    echo vdd $supply > calibration.txt
   end
   let last = length(time) - 1
   let codes = vector(144)
   let k = 0
-  while k < 144
+  while k lt 144
     let codes[k] = v(q$&k)[last]
     let k = k + 1
   end
@@ -91,23 +96,22 @@ while run < 16
 end
 
 * CALIBRATION PAIR
-let mode = 1
-while mode < 3
-  let on1 = 2 - mode
-  let on2 = mode - 1
-  alterparam cal1_on = $&on1
-  alterparam cal2_on = $&on2
-  reset
-  tran 10p 6.5n
+foreach mode 1 2
+  if $mode eq 1
+    alter vcal1 = $supply
+  else
+    alter vcal1 = 0
+    alter vcal2 = $supply
+  end
+  tran 50p 6n
   let last = length(time) - 1
   let codes = vector(144)
   let k = 0
-  while k < 144
+  while k lt 144
     let codes[k] = v(q$&k)[last]
     let k = k + 1
   end
-  echo cal$&mode 0 $&codes >> calibration.txt
-  let mode = mode + 1
+  echo cal$mode 0 $&codes >> calibration.txt
 end
 .endc
 .end

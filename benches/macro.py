@@ -7,9 +7,9 @@ import tdc_measure as tdc
 QUIET_BEFORE_RISE_NS = 9.0
 
 
-def figures(table):
+def figures(table, edges=None):
     vdd = tdc.column(table, "vdd")[0]
-    records = tdc.periods(table, vdd)
+    records = tdc.periods(table, vdd, edges=edges)
     errors = tdc.sequence_errors(records)
     if errors:
         raise tdc.MeasureError("; ".join(errors))
@@ -37,7 +37,7 @@ def figures(table):
         "idle_uw": idle_energy / period * 1e6,
         "hit_energy_pj": hit_energy * 1e12,
         "hits": len(hits),
-        "bubbles": max(record["bubbles"] for record in records),
+        "bubbles": max(record["bubbles"] for record in records if record["strobed"]),
     }
     for number, hit in enumerate(hits, start=1):
         result[f"hit{number}_lead_ps"] = hit["lead_ps"]
@@ -50,6 +50,9 @@ def figures(table):
 
 if __name__ == "__main__":
     try:
-        tdc.print_figures(figures(tdc.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "macro.txt"))))
+        folder = os.environ["SIGNOFF_DIR"]
+        table = tdc.read_table(os.path.join(folder, "macro.txt"))
+        edges = tdc.read_table(os.path.join(folder, "macro_edges.txt"))
+        tdc.print_figures(figures(table, edges))
     except (tdc.MeasureError, KeyError) as error:
         sys.exit(f"macro: {error}")

@@ -30,9 +30,9 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 .tran 0.25n 412n
 
 .control
-save v(vdd) v(clk) v(pulse) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) vdd#branch
+save v(vdd) v(clk) v(pulse) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) v(xdut.vddv) vdd#branch
 let k = 0
-while k < 144
+while k lt 144
   save v(xdut.therm$&k)
   let k = k + 1
 end
@@ -46,16 +46,18 @@ let cal1 = v(xdut.cal1)
 let cal2 = v(xdut.cal2)
 let strobed = v(xdut.strobed)
 let vdd = v(vdd)
-set record = ( vdd clk pulse cal1 cal2 strobed charge )
+let vddv = v(xdut.vddv)
+set record = ( vdd vddv clk pulse cal1 cal2 strobed charge )
 let k = 0
-while k < 144
+while k lt 144
   let therm$&k = v(xdut.therm$&k)
   set record = ( $record therm$&k )
   let k = k + 1
 end
-linearize $record
 set wr_singlescale
 set wr_vecnames
+wrdata macro_edges.txt clk pulse
+linearize $record
 wrdata macro.txt $record
 .endc
 .end

@@ -94,13 +94,19 @@ def thermometer(bits):
 
 # PERIODS
 
-def periods(table, vdd, taps=TAPS, start=None):
-    """One record for each CLK rise T after start that has a following fall, read at that fall."""
+def periods(table, vdd, taps=TAPS, start=None, edges=None):
+    """One record for each CLK rise T after start that has a following fall, read at that fall.
+
+    Edge times come from edges, a record of clk and pulse at the simulator's own time points,
+    where one is given, since a resampled grid moves an edge between its points.
+    """
     time = column(table, "time")
     half = vdd / 2
-    rises = crossings(time, column(table, "clk"), half, True)
-    falls = crossings(time, column(table, "clk"), half, False)
-    pulse_edges = crossings(time, column(table, "pulse"), half, True) if "pulse" in table else []
+    timing = edges if edges is not None else table
+    edge_time = column(timing, "time")
+    rises = crossings(edge_time, column(timing, "clk"), half, True)
+    falls = crossings(edge_time, column(timing, "clk"), half, False)
+    pulse_edges = crossings(edge_time, column(timing, "pulse"), half, True) if "pulse" in timing else []
     records = []
     for rise in rises:
         if start is not None and rise < start:

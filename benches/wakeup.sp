@@ -28,16 +28,16 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 .control
 save v(vdd) v(clk) v(pulse) v(pd) v(xdut.ready) v(xdut.vddv) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) vdd#branch
 let k = 0
-while k < 144
+while k lt 144
   save v(xdut.therm$&k)
   let k = k + 1
 end
 
 set first = 1
 foreach phase other worst
-  if $first = 0
+  if $first eq 0
     let worst = 45.3e-9 - $delay
-    if worst < 2e-9
+    if worst lt 2e-9
       let worst = worst + 25e-9
     end
     alterparam release = $&worst
@@ -57,7 +57,7 @@ foreach phase other worst
   meas tran vddv_low min v(xdut.vddv) from=$&settled to=200n
   let inrush_ma = -supply_min * 1e3
   let droop_mv = (vddv_high - vddv_low) * 1e3
-  if $first = 0
+  if $first eq 0
     print inrush_ma droop_mv
   end
 
@@ -73,15 +73,16 @@ foreach phase other worst
   let vdd = v(vdd)
   set record = ( vdd clk pulse pd ready cal1 cal2 strobed charge )
   let k = 0
-  while k < 144
+  while k lt 144
     let therm$&k = v(xdut.therm$&k)
     set record = ( $record therm$&k )
     let k = k + 1
   end
-  linearize $record
   set wr_singlescale
   set wr_vecnames
-  wrdata wakeup_$phase.txt $record
+  wrdata wakeup_{$phase}_edges.txt clk pulse pd
+  linearize $record
+  wrdata wakeup_{$phase}.txt $record
   set first = 0
 end
 .endc

@@ -125,6 +125,15 @@ def test_periods_read_codes_modes_and_leads():
     assert tdc.sequence_errors(records) == []
 
 
+def test_periods_take_edges_from_the_fine_record():
+    table = synthetic.table(PLAN)
+    fine = synthetic.edges(PLAN, shift=130e-12)
+    coarse_lead = (lambda record: (record["rise"] - record["hits"][0]) * 1e12)(tdc.periods(table, synthetic.VDD)[1])
+    fine_lead = (lambda record: (record["rise"] - record["hits"][0]) * 1e12)(tdc.periods(table, synthetic.VDD, edges=fine)[1])
+    assert coarse_lead == pytest.approx(1500.0, abs=1.0)
+    assert fine_lead == pytest.approx(1370.0, abs=6.0)
+
+
 def test_sequence_error_on_a_lost_calibration_strobe():
     plan = [dict(entry) for entry in PLAN]
     plan[3]["strobed"] = False

@@ -1,0 +1,62 @@
+# Design notes
+
+Each entry is a failure met while building the first cut: what failed, why, and what we changed.
+Figures name the bench and corner that showed them.
+
+## Sampler
+
+- **A plain StrongARM stalls on moving inputs.** The taps swing rail to rail while the sampler
+  evaluates. The input device that started the decision turned off and left its internal node
+  floating, so the outputs stalled near 1.1 to 1.3 V. The offset moved by 17 to 45 ps with the
+  time at which Q was read, and the parity skew was about 0.6 bin (slice bench, tt). We moved
+  to a two-stage dynamic comparator. An NMOS integrator with falling nodes and a PMOS integrator
+  with rising nodes are joined by PMOS pull-ups driven from the falling nodes. These nodes only
+  move one way, so an input that reverses cannot undo a head start.
+- **A clocked latch foot decided marginal samples by the old Q.** The latch began to pull both
+  outputs down before the integrators had decided, and the load of the set-reset latch, which
+  depends on the old Q, then settled marginal inputs. A 200 mV input at 1.4 V common mode
+  resolved wrongly, and the dynamic hysteresis was 5 to 10 ps. The integrator outputs now
+  switch the latch foot themselves. Hysteresis dropped to 1.4 ps at tt and about 2.5 ps at ss,
+  -20 C.
+- **Parity skew of 24 ps.** The PMOS path started late behind the inverted clock. We skewed that
+  inverter, moved the NMOS tail one fast inverter later, widened the PMOS tail (2.52 um) and
+  pair (0.64 um), and shrank the NMOS tail to minimum.
+- **Q read too early.** At 0.4 ns after the strobe Q had not settled in the slice bench. Q is now
+  read after the strobe has fallen, which also checks that the latch holds through its reset.
+
+## Power header
+
+- **Header leakage.** pfet_01v8 at L = 0.15 um leaks about 44 nA/um at ff, 85 C, against 0.14 at
+  L = 0.18 and under 0.001 at L = 0.25. The header devices are L = 0.25 um, and every PMOS on
+  VDD that is off in power-down has L of 0.18 um or more.
+- **VDDV sensing without a reference.** A skewed inverter on VDD cannot trip close to VDD,
+  because its PMOS turns off above VDD - |Vtp|, which is about 0.98 V at ss, -20 C. It trips at
+  0.91 V (slow) to 1.24 V (fast). A 2.5 to 3.7 ns delay after the trip lets the first stage
+  close most of the rest of the gap before the large stages turn on.
+- **In-rush of the first cut.** Stages 2 and 3 switched on about 0.5 V short of VDD and drew 9 to
+  12 mA. A longer delay and weak gate pull-downs (5 ns and 1.5 ns ramps) lowered it.
+- **VDDV did not collapse.** With a 1 um bleed, VDDV still sat at 0.68 V 200 ns after PD rose.
+  The bleed is now 3 um wide. CLAMP rising together with PD made a 0.5 mA spike through the
+  bleed and the header, so CLAMP now waits for the last header stage to turn off.
+
+## Run control
+
+- **Tie cell pin left open.** Yosys' hilomap left the LO pin of conb_1 unconnected in the SPICE
+  netlist. The netlister now ties constant inputs to the rails, and no tie cell is used.
+
+## Benches
+
+- **Netlist expansion dominates short runs.** One shaper-and-line transient of 6.5 ns took about
+  160 s at tt. Of that, 38 s was subcircuit and parameter expansion, 12 s parsing and 55 s the
+  operating point (about 1,800 iterations with failed dynamic gmin stepping). The calibration
+  bench now changes its sources with alter instead of alterparam and reset, which expand the
+  netlist again. All runs use KLU and `itl1=400 gminsteps=20`, which brought the operating point
+  to 329 iterations and 11 s.
+- **Vectors live in one plot.** A value taken from the first transient was gone in the third,
+  and the source it set kept its old waveform, so every later code read 119 taps. Values that
+  must outlive a run are kept in `set` variables.
+- **Edges read from a resampled grid.** The macro bench first took PULSE edges from its 0.25 ns
+  grid, which put a 50 ps lead at 139 ps. Edges now come from the simulator's own time points.
+- **ngspice control parsing.** `>` and `<` in a condition can be read as redirection, so the
+  benches use `gt` and `lt`. `$name.txt` takes `name.txt` as the variable, so file names use
+  `{$name}`.
