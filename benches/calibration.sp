@@ -3,18 +3,20 @@ hipstrobe calibration: swept TOA edge and one CAL1, CAL2 pair on the shaper and 
 .include $ROOT/cells/hipstrobe.spice
 
 * Each run starts with CLK high (line reset held), CLK falls at 0.5 ns to arm the line and
-* rises at T = 4.5 ns. The mode pins come from the bench. The codes are read at T + 1.5 ns.
+* rises at T = 6 ns. The line reset is released up to 1 ns after the CLK fall in CAL periods,
+* so the fall comes well before CALCLK's first rise at T - 3.125 ns. The mode pins come from
+* the bench. The codes are read at T + 1.5 ns.
 * The runs change the sources with alter, since alterparam and reset would expand and parse
 * the netlist again (about 50 s a run).
 
 * SUPPLY AND SOURCES
 VDDV vddv 0 {vdd}
-VCLK clk_s 0 pwl(0 {vdd} 0.46n {vdd} 0.54n 0 4.46n 0 4.54n {vdd})
+VCLK clk_s 0 pwl(0 {vdd} 0.46n {vdd} 0.54n 0 5.96n 0 6.04n {vdd})
 RCLK clk_s clk 500
-VCALA cal_s cal_m pulse(0 {vdd} 1.335n 80p 80p 0.70125n 25n)
-VCALB cal_m 0 pulse(0 {vdd} 2.8975n 80p 80p 0.70125n 25n)
+VCALA cal_s cal_m pulse(0 {vdd} 2.835n 80p 80p 0.70125n 25n)
+VCALB cal_m 0 pulse(0 {vdd} 4.3975n 80p 80p 0.70125n 25n)
 RCAL cal_s calclk 500
-VPULSE pulse_s 0 pwl(0 0 2.46n 0 2.54n {vdd})
+VPULSE pulse_s 0 pwl(0 0 3.96n 0 4.04n {vdd})
 RPULSE pulse_s pulse 500
 VRST rst_s 0 pwl(0 0 0.21n 0 0.29n {vdd})
 RRST rst_s rstn 500
@@ -59,7 +61,7 @@ XEL15 q120 q121 q122 q123 q124 q125 q126 q127 vddv 0 encoder_load8
 XEL16 q128 q129 q130 q131 q132 q133 q134 q135 vddv 0 encoder_load8
 XEL17 q136 q137 q138 q139 q140 q141 q142 q143 vddv 0 encoder_load8
 
-.tran 50p 6n
+.tran 50p 7.5n
 
 .control
 save v(vddv)
@@ -73,11 +75,11 @@ let run = 0
 while run lt 16
   let lead = 2e-9 - 130e-12 * run
   if run gt 0
-    let start = 4.46e-9 - lead
-    let top = 4.54e-9 - lead
+    let start = 5.96e-9 - lead
+    let top = 6.04e-9 - lead
     alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
   end
-  tran 50p 6n
+  tran 50p 7.5n
   if run eq 0
     let supply = v(vddv)[0]
     set supply = $&supply
@@ -103,7 +105,7 @@ foreach mode 1 2
     alter vcal1 = 0
     alter vcal2 = $supply
   end
-  tran 50p 6n
+  tran 50p 7.5n
   let last = length(time) - 1
   let codes = vector(144)
   let k = 0

@@ -24,6 +24,29 @@ Figures name the bench and corner that showed them.
 - **Q read too early.** At 0.4 ns after the strobe Q had not settled in the slice bench. Q is now
   read after the strobe has fallen, which also checks that the latch holds through its reset.
 
+## Edge shaper
+
+- **Transmission-gate enable latch missed a hit at lead 0.05 ns.** Its feedback switched on
+  with the early clock phase and fought the input, which gave about 90 ps of setup. It is now a
+  NAND set-reset latch, set by a launch while the latch clock is high and cleared by the line
+  reset.
+- **A PULSE at T + 3 ns made a partial LAUNCH pulse.** The master of the launch flop was cleared
+  only through its clocked hold loop, so the slave opened before the clear arrived. The clear
+  now acts on the master's inverted node.
+- **No launch at all.** Gating the master's hold with the inverted launch clock raced the clock
+  edge. It is gated with the launch clock itself, which also keeps that node still in idle
+  periods.
+- **Spine of about 250 ps and 141 fJ idle energy in the first cut.** A slow d2 edge fed the
+  strobe gate, and too much switched every period. d2 is now one long-PMOS stage into a small
+  NAND and three inverters. The 1 ns delay runs only on strobes, the STROBED clear is gated by
+  the flag, the second-rise flop is cleared only in CAL periods, and the strobe-source merge
+  gate doubles as the latch clock. Idle energy is 96 fJ a period at tt (shaper bench).
+- **Enable latch time constant at slow.** At ss, 1.62 V, -20 C the latch's balance point sits
+  near threshold, and its time constant is about 186 ps, so the 0.42 ns d2 is about two time
+  constants there, not the ten of the plan. A hit within about 0.1 ps of the balance point
+  (16 ps after T) gets a strobe at least 50 ps late. It was full-swing in every run that we
+  made. This is still open.
+
 ## Power header
 
 - **Header leakage.** pfet_01v8 at L = 0.15 um leaks about 44 nA/um at ff, 85 C, against 0.14 at
@@ -52,6 +75,16 @@ Figures name the bench and corner that showed them.
   bench now changes its sources with alter instead of alterparam and reset, which expand the
   netlist again. All runs use KLU and `itl1=400 gminsteps=20`, which brought the operating point
   to 329 iterations and 11 s.
+- **Time steps longer than a tap.** With a 0.25 ns output step ngspice's error control took
+  steps of 45 to 100 ps while an edge ran down the line, so the simulated taps came out at 43
+  to 58 ps, varying from slice to slice and run to run. The macro bench then read calibration
+  codes that moved by up to 4 taps between hits and missed the function row (2.86 LSB at tt).
+  With `trtol=1` the taps read 42.4 to 42.5 ps, within 0.3 ps of a run with a 10 ps maximum step,
+  at about half its time points. Every simulation now runs with `trtol=1`.
+- **Calibration runs armed too late.** The shaper releases the line reset up to 1 ns after
+  the CLK fall in CAL periods, so that a PULSE held through the CAL2-to-TOA change launches
+  nothing. The calibration bench let CLK fall only 0.875 ns before CALCLK's first rise, so
+  that rise arrived while the reset was held. CLK now falls 5.5 ns before T.
 - **Vectors live in one plot.** A value taken from the first transient was gone in the third,
   and the source it set kept its old waveform, so every later code read 119 taps. Values that
   must outlive a run are kept in `set` variables.
