@@ -5,7 +5,7 @@ YOSYS ?= yosys
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TT_LIB := sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all clean
+.PHONY: all clean macro test signoff
 
 all: build/run_control.spice
 
@@ -20,6 +20,17 @@ build/run_control.json: rtl/run_control.sv synth/run_control.ys build/lib/$(TT_L
 build/run_control.spice: build/run_control.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< -o $@ --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 		--port shaper_rst_n=SHAPER_RSTN --power VDDV --ground VSS
+
+# BENCHES AND TESTS
+macro: build/run_control.spice
+	signoff sim signoff/hipstrobe.toml macro --corner tt
+
+signoff: build/run_control.spice
+	signoff run signoff/hipstrobe.toml
+
+test:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
