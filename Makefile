@@ -25,8 +25,11 @@ build/run_control.spice: build/run_control.json scripts/spice_netlist.py
 macro: build/run_control.spice
 	signoff sim signoff/hipstrobe.toml macro --corner tt
 
+# One whole-macro ngspice run holds about 4.5 GB.
+JOBS ?= $(shell awk -v cores="$$(nproc)" '/MemAvailable/ { n = int($$2 / 5500000); if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
+
 signoff: build/run_control.spice
-	signoff run signoff/hipstrobe.toml
+	signoff run signoff/hipstrobe.toml -j $(JOBS)
 
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest

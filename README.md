@@ -27,6 +27,30 @@ each THERM bit, so that the samplers see their load.
 
 RESULTS_TABLE
 
+## Blocks
+
+| block | file | made of | contents |
+|---|---|---|---|
+| sampler | cells/sampler.spice | nfet_01v8, pfet_01v8 | complementary-input dynamic comparator (NMOS and PMOS integrators, regenerative latch switched by the integrators) and a NAND set-reset latch |
+| TOA slice | cells/toa_slice.spice | nfet_01v8, pfet_01v8 | eight inverter taps, eight samplers, one local strobe buffer |
+| TOA line | cells/toa_line.spice | toa_slice, sampler | eighteen slices, a first-tap driver and a dummy end load |
+| edge shaper | cells/edge_shaper.spice | nfet_01v8, pfet_01v8 | input gates, launch flop with its arm, second-rise flop, strobe selector, d1, enable latch, d2, spine driver, STROBED flag, held line reset |
+| power header | cells/power_header.spice | nfet_01v8, pfet_01v8 | three-stage PMOS header with VDDV sensing, READY, 30 pF of MOS decoupling, PD driver and CLAMP |
+| run control | rtl/run_control.sv | sky130_fd_sc_hd | reset synchroniser, mode sequencer, clock gate for the mode flops and the encoder; simulated as the kit cells' transistors |
+| macro | cells/hipstrobe.spice | the above | header, shaper, line and run control on VDDV |
+
+The macro's ports in this first cut are PULSE, CLK, CALCLK, PD, RST_N, VDD and VSS. The codes
+are read from the samplers' latches (THERM) at each CLK fall, as the encoder will read them.
+
+| event in a period (T is the CLK rise) | time |
+|---|---|
+| CLK falls, mode latched, line reset released, line armed | T - 12.5 ns |
+| CALCLK rises, launch in CAL periods | T - 3.125 ns |
+| strobe 1 (CAL1), strobe 2 (CAL2) | T - 2.344 ns, T - 0.781 ns, plus the strobe offset |
+| TOA window | T - 2 ns to T |
+| TOA strobe | T plus the strobe offset |
+| line reset held | from at least 1.1 ns after the strobe to the next CLK fall |
+
 ## Setting up and running
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3
@@ -42,6 +66,14 @@ On a fresh machine two commands do all the set-up:
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does. Open items are listed in
 signoff/pending, which CI prints.
+
+## Benches
+
+Every bench is a plain ngspice deck under benches/. The whole-circuit benches write their records
+and a Python script of benches/ turns them into figures. The CPU times are of one run on this
+machine.
+
+BENCH_TABLE
 
 ## Files
 

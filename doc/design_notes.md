@@ -81,6 +81,10 @@ Figures name the bench and corner that showed them.
   codes that moved by up to 4 taps between hits and missed the function row (2.86 LSB at tt).
   With `trtol=1` the taps read 42.4 to 42.5 ps, within 0.3 ps of a run with a 10 ps maximum step,
   at about half its time points. Every simulation now runs with `trtol=1`.
+- **Runs killed for memory.** One ngspice run of the macro or of the shaper and line holds
+  about 4.5 GB, since the kit's continuous models expand a model for every device. Eight runs
+  in parallel exceeded the 24 GB of the machine and the kernel killed four of them. The
+  sign-off now runs as many benches at once as the available memory holds at 5.5 GB each.
 - **Calibration runs armed too late.** The shaper releases the line reset up to 1 ns after
   the CLK fall in CAL periods, so that a PULSE held through the CAL2-to-TOA change launches
   nothing. The calibration bench let CLK fall only 0.875 ns before CALCLK's first rise, so
