@@ -5,7 +5,8 @@ hipstrobe calibration: swept TOA edge and one CAL1, CAL2 pair on the shaper and 
 * Each run starts with CLK high (line reset held), CLK falls at 0.5 ns to arm the line and
 * rises at T = 6 ns. The line reset is released up to 1 ns after the CLK fall in CAL periods,
 * so the fall comes well before CALCLK's first rise at T - 3.125 ns. The mode pins come from
-* the bench. The codes are read at T + 1.5 ns.
+* the bench. The codes are read at T + 2.5 ns, after the TOA strobe of the slow corner
+* (about T + 1.2 ns) has settled in the latches.
 * The runs change the sources with alter, since alterparam and reset would expand and parse
 * the netlist again (about 50 s a run).
 
@@ -61,7 +62,7 @@ XEL15 q120 q121 q122 q123 q124 q125 q126 q127 vddv 0 encoder_load8
 XEL16 q128 q129 q130 q131 q132 q133 q134 q135 vddv 0 encoder_load8
 XEL17 q136 q137 q138 q139 q140 q141 q142 q143 vddv 0 encoder_load8
 
-.tran 50p 7.5n
+.tran 50p 8.5n
 
 .control
 save v(vddv)
@@ -79,7 +80,7 @@ while run lt 16
     let top = 6.04e-9 - lead
     alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
   end
-  tran 50p 7.5n
+  tran 50p 8.5n
   if run eq 0
     let supply = v(vddv)[0]
     set supply = $&supply
@@ -105,7 +106,7 @@ foreach mode 1 2
     alter vcal1 = 0
     alter vcal2 = $supply
   end
-  tran 50p 7.5n
+  tran 50p 8.5n
   let last = length(time) - 1
   let codes = vector(144)
   let k = 0

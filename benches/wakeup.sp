@@ -3,8 +3,9 @@ hipstrobe wake-up from power-down at two phases of PD against CLK, a hit in ever
 .include $ROOT/cells/hipstrobe.spice
 
 * CLK rises at T = 20 ns + n x 25 ns and PULSE rises 1 ns before every T. The first run releases
-* PD at 10 ns. The second releases it so that READY rises 0.3 ns after a CLK rise, which is the
-* worst phase: the synchroniser then waits for the next rise.
+* PD at 10 ns. The second releases it so that READY rises 1.5 ns after a CLK rise at the pin,
+* which is the worst phase: the synchroniser then waits for the next rise. READY 0.3 ns after
+* the pin's edge still reached the first flop in time at slow, because CLK arrives there late.
 .param release=10n
 
 * SUPPLY AND SOURCES
@@ -36,7 +37,7 @@ end
 set first = 1
 foreach phase other worst
   if $first eq 0
-    let worst = 45.3e-9 - $delay
+    let worst = 46.5e-9 - $delay
     if worst lt 2e-9
       let worst = worst + 25e-9
     end

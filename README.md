@@ -25,7 +25,37 @@ each THERM bit, so that the samplers see their load.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice on the schematic (no layout is drawn yet), with every MOS carrying
+junction areas and estimated wire loads. The run that made each is named: "CI" is `signoff run`
+in `.ci/run` on the commit that added the limits on parallel runs; "sim" is
+`signoff sim signoff/hipstrobe.toml BENCH --corner C` on the commit that carries this README.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 42.2 / 42.2 / 42.4 ps | 63.0 / 61.5 / 60.1 ps | 32.1 / 32.4 / 32.8 ps | CI |
+| bin_floor (project row) | at least 19 ps | 42.2 ps | 60.1 ps | 32.1 ps | CI |
+| sampler timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.078 | 0.104 | 0.068 | CI |
+| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | CAL_SLOW | 0.61 | CI; slow: sim |
+| calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | CAL_COLD | CI |
+| function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.68 | MACRO_SLOW | 0.44 | CI; slow: sim |
+| average power at 400 k hits/s | at most 60 uW | 35.5 uW | | | CI |
+| wake-up to the first registered valid code | at most 100 ns | | WAKE_SLOW | | sim |
+| power-down supply current | at most 5 uA | | | 0.009 uA | CI |
+| DNL, INL (model) | 0.9 LSB | not built | | | |
+| model agreement, logic bench, reset, slack, routing | | not built | | | |
+
+Other figures of the same runs:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| parity skew of sampler thresholds, 27 C | -0.010 bin | -0.046 bin | -0.052 bin |
+| TOA_PS error against the edge time, worst of four hits | 0.65 LSB | MACRO_SLOW_TOA | 0.49 LSB |
+| idle power / energy of a hit and its two calibrations | 6.3 uW / 73 pJ | | 88 uW / 95 pJ |
+| launch-to-strobe offset (calibration bench) | 713 ps | | 557 ps |
+
+The encoder's energy is not in the power figure yet, since the encoder is not built. At fast and
+85 C the idle power is 88 uW, most of it leakage of the 5,000 transistors on VDDV. No row limits
+it, but the datasheet must state it.
 
 ## Blocks
 
@@ -73,7 +103,20 @@ Every bench is a plain ngspice deck under benches/. The whole-circuit benches wr
 and a Python script of benches/ turns them into figures. The CPU times are of one run on this
 machine.
 
-BENCH_TABLE
+| bench | what it runs | runs | CPU a run | budget a run |
+|---|---|---|---|---|
+| slice | three slices, swept strobe on one sampler of each parity | 3 corners x 3 temperatures | 0.7 min | 0.5 min |
+| sampler_offset | one sampler between two taps, bisected strobe | 3 corners x 20 samples | 0.08 min | 0.25 min |
+| calibration | shaper and line, 16 TOA edges, one CAL1 and CAL2 pair | 3 corners, and fast at -20 C | 16 min | 5 min |
+| macro | whole circuit, 16 periods | 3 corners | 18 to 19 min | 8 min |
+| wakeup | whole circuit, PD released at two phases | slow | 18 min | 8 min |
+| powerdown | whole circuit in power-down | fast | 1.8 min | 2 min |
+
+The calibration, macro and wake-up benches are two to three times their budget. About 40 s of
+each run is spent expanding the kit's continuous models for 5,000 devices, and each run holds
+about 4.5 GB, so `signoff run` takes as many benches at once as the memory allows (four on a
+24 GB machine). A whole run then takes about 45 minutes of wall time, more than the 30 minutes
+that CI aims at.
 
 ## Files
 
