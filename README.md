@@ -35,8 +35,8 @@ in `.ci/run` on the commit that added the limits on parallel runs; "sim" is
 | bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 42.2 / 42.2 / 42.4 ps | 63.0 / 61.5 / 60.1 ps | 32.1 / 32.4 / 32.8 ps | CI |
 | bin_floor (project row) | at least 19 ps | 42.2 ps | 60.1 ps | 32.1 ps | CI |
 | sampler timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.078 | 0.104 | 0.068 | CI |
-| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | CAL_SLOW | 0.61 | CI; slow: sim |
-| calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | CAL_COLD | CI |
+| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | 1.01, missed | 0.61 | CI; slow: sim |
+| calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 48 codes | CI |
 | function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.68 | MACRO_SLOW | 0.44 | CI; slow: sim |
 | average power at 400 k hits/s | at most 60 uW | 35.5 uW | | | CI |
 | wake-up to the first registered valid code | at most 100 ns | | WAKE_SLOW | | sim |
@@ -56,6 +56,20 @@ Other figures of the same runs:
 The encoder's energy is not in the power figure yet, since the encoder is not built. At fast and
 85 C the idle power is 88 uW, most of it leakage of the 5,000 transistors on VDDV. No row limits
 it, but the datasheet must state it.
+
+## Budgets of the plan that are missed
+
+These are budgets of the architecture, not rows of the specification, and no row fails for them.
+
+- The header's in-rush at wake-up is 12.9 mA at fast against 5 mA (header bench). Stage 1 is
+  sized for READY within 20 ns at slow (16.3 ns there), and its current grows 2.6 times from
+  slow to fast.
+- The enable latch's time constant at ss, 1.62 V, -20 C is about 186 ps, so d2 (418 ps) is about
+  two time constants there, not ten (design review R7). A hit within about 0.1 ps of the latch's
+  balance point, 16 ps after T, gets a strobe at least 50 ps late.
+- The launch-to-strobe offset is 0.43 ns at fast and 0.86 ns at slow (shaper bench) against 0.3
+  and 0.6 ns. The line still spans the CAL2 strobe at the fastest taps (86 taps of 144 at fast).
+- The calibration, macro and wake-up benches take two to three times their CPU budget (below).
 
 ## Blocks
 

@@ -67,6 +67,13 @@ Figures name the bench and corner that showed them.
 - **Tie cell pin left open.** Yosys' hilomap left the LO pin of conb_1 unconnected in the SPICE
   netlist. The netlister now ties constant inputs to the rails, and no tie cell is used.
 
+## Calibration at slow
+
+- **First attempt misses by 0.011 code.** At ss, 1.62 V, -20 C the swept bin is 62.47 ps, so the
+  strobe spacing of 1562.5 ps is 25.01 bins, and CAL2 - CAL1 read 24 (calibration bench,
+  `signoff sim` at slow). The difference of two quantised codes lands one short when the true
+  ratio sits just above an integer. The row stays pending with this figure.
+
 ## Benches
 
 - **Netlist expansion dominates short runs.** One shaper-and-line transient of 6.5 ns took about
