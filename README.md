@@ -39,7 +39,7 @@ in `.ci/run` on the commit that added the limits on parallel runs; "sim" is
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 48 codes | CI |
 | function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.68 | MACRO_SLOW | 0.44 | CI; slow: sim |
 | average power at 400 k hits/s | at most 60 uW | 35.5 uW | | | CI |
-| wake-up to the first registered valid code | at most 100 ns | | WAKE_SLOW | | sim |
+| wake-up to the first registered valid code, worst of two phases | at most 100 ns | | 75.7 ns | | sim |
 | power-down supply current | at most 5 uA | | | 0.009 uA | CI |
 | DNL, INL (model) | 0.9 LSB | not built | | | |
 | model agreement, logic bench, reset, slack, routing | | not built | | | |
