@@ -37,7 +37,7 @@ in `.ci/run` on the commit that added the limits on parallel runs; "sim" is
 | sampler timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.078 | 0.104 | 0.068 | CI |
 | calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | 1.01, missed | 0.61 | CI; slow: sim |
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 48 codes | CI |
-| function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.68 | MACRO_SLOW | 0.44 | CI; slow: sim |
+| function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.68 | 0.64 | 0.44 | CI; slow: sim |
 | average power at 400 k hits/s | at most 60 uW | 35.5 uW | | | CI |
 | wake-up to the first registered valid code, worst of two phases | at most 100 ns | | 75.7 ns | | sim |
 | power-down supply current | at most 5 uA | | | 0.009 uA | CI |
@@ -49,8 +49,8 @@ Other figures of the same runs:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | parity skew of sampler thresholds, 27 C | -0.010 bin | -0.046 bin | -0.052 bin |
-| TOA_PS error against the edge time, worst of four hits | 0.65 LSB | MACRO_SLOW_TOA | 0.49 LSB |
-| idle power / energy of a hit and its two calibrations | 6.3 uW / 73 pJ | | 88 uW / 95 pJ |
+| TOA_PS error against the edge time, worst of four hits | 0.65 LSB | 0.77 LSB | 0.49 LSB |
+| idle power / energy of a hit and its two calibrations | 6.3 uW / 73 pJ | 4.7 uW / 56 pJ | 88 uW / 95 pJ |
 | launch-to-strobe offset (calibration bench) | 713 ps | | 557 ps |
 
 The encoder's energy is not in the power figure yet, since the encoder is not built. At fast and
