@@ -25,8 +25,7 @@ build/run_control.spice: build/run_control.json scripts/spice_netlist.py
 macro: build/run_control.spice
 	signoff sim signoff/hipstrobe.toml macro --corner tt
 
-# One whole-macro ngspice run holds about 4.5 GB.
-JOBS ?= $(shell awk -v cores="$$(nproc)" '/MemAvailable/ { n = int($$2 / 5500000); if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
+JOBS ?= $(shell sh scripts/signoff_jobs.sh)
 
 signoff: build/run_control.spice
 	signoff run signoff/hipstrobe.toml -j $(JOBS)

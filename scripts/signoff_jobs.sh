@@ -1,0 +1,3 @@
+#!/bin/sh
+# One whole-macro ngspice run holds about 4.5 GB, so parallel sign-off runs are limited by memory.
+awk -v cores="$(nproc)" '/MemAvailable/ { n = int($2 / 5500000); if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo
