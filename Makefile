@@ -1,13 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 YOSYS ?= yosys
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TT_LIB := sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all clean macro test signoff
+.PHONY: all clean macro test signoff layout-plot crossings calibration-phase
 
-all: build/run_control.spice
+all: build/run_control.spice build/gds/toa_slice.gds build/gds/toa_array.gds
 
 # RUN CONTROL
 build/lib/$(TT_LIB): $(KIT_HD)/lib/$(TT_LIB)
@@ -21,14 +22,30 @@ build/run_control.spice: build/run_control.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< -o $@ --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 		--port shaper_rst_n=SHAPER_RSTN --power VDDV --ground VSS
 
+# LAYOUT
+build/gds/toa_slice.gds build/gds/toa_array.gds &: layout/toa_slice.py
+	$(PYTHON_EXE) layout/toa_slice.py build/gds
+
+layout-plot: build/gds/toa_slice.gds layout/plot_slice.py
+	$(PYTHON_EXE) layout/plot_slice.py build/gds/toa_slice.gds doc/toa_slice.png
+
 # BENCHES AND TESTS
-macro: build/run_control.spice
+macro: all
 	signoff sim signoff/hipstrobe.toml macro --corner tt
 
 JOBS ?= $(shell sh scripts/signoff_jobs.sh)
 
-signoff: build/run_control.spice
+signoff: all
+	signoff run signoff/slice.toml -j $(JOBS)
 	signoff run signoff/hipstrobe.toml -j $(JOBS)
+
+# SWEEPS OUTSIDE CI
+# Their figures are written down in doc/crossings.md and doc/calibration_phase.md.
+crossings: all
+	scripts/crossings.sh build/crossings parity sampler_offset shaper header enable_latch
+
+calibration-phase: all
+	scripts/calibration_phase.sh
 
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest

@@ -59,9 +59,17 @@ if woke
 else
   echo "wake-up measures failed"
 end
-if peak gt 0
+
+* IN-RUSH
+* The peak is taken only if VDDV settled inside its window, which ends before
+* the strobe.
+let window_end = 95e-9
+let inside = woke and (settle_time lt window_end) and (peak gt 0)
+if inside
   let inrush_ma = peak*1e3
   print inrush_ma
+else
+  echo "wake-up did not finish inside the in-rush window"
 end
 
 * STROBE DROOP

@@ -5,11 +5,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tdc_measure as tdc
 
 QUIET_BEFORE_RISE_NS = 9.0
+WINDOW_ENDS_PS = (2000.0, 50.0)
 
 
 def figures(table, edges=None):
     vdd = tdc.column(table, "vdd")[0]
-    records = tdc.periods(table, vdd, edges=edges)
+    timing = edges if edges is not None else table
+    ready = tdc.crossings(tdc.column(timing, "time"), tdc.column(timing, "ready"), vdd / 2, True)
+    if not ready:
+        raise tdc.MeasureError("READY never rises")
+    records = tdc.periods(table, vdd, start=ready[0], edges=edges)
     errors = tdc.sequence_errors(records)
     if errors:
         raise tdc.MeasureError("; ".join(errors))
@@ -17,8 +22,8 @@ def figures(table, edges=None):
     missed = tdc.unmeasured_hits(records, hits)
     if missed:
         raise tdc.MeasureError("hits inside the window were not measured: " + ", ".join(missed))
-    if len(hits) < 2:
-        raise tdc.MeasureError(f"{len(hits)} measured hits, two needed")
+    first, second = tdc.interval_pair(hits)
+    tdc.require_leads(hits, WINDOW_ENDS_PS)
 
     # HIT ENERGY AGAINST AN IDLE PERIOD
     idle = records[-1]
@@ -27,15 +32,19 @@ def figures(table, edges=None):
     quiet = QUIET_BEFORE_RISE_NS * 1e-9
     period = tdc.PERIOD_NS * 1e-9
     idle_energy = tdc.energy_j(table, idle["rise"] - quiet, idle["rise"] - quiet + period, vdd)
-    start = hits[0]["rise"] - quiet
+    pulse_edges = sorted(tdc.crossings(tdc.column(timing, "time"), tdc.column(timing, "pulse"), vdd / 2, True)
+                         + tdc.crossings(tdc.column(timing, "time"), tdc.column(timing, "pulse"), vdd / 2, False))
+    energy_hit = tdc.quiet_hit(hits, pulse_edges, quiet, 3 * period)
+    start = energy_hit["rise"] - quiet
     hit_energy = tdc.energy_j(table, start, start + 3 * period, vdd) - 3 * idle_energy
 
     result = {
-        "interval_error_lsb": tdc.interval_error_lsb(hits[0], hits[1]),
+        "interval_error_lsb": tdc.interval_error_lsb(first, second),
         "toa_error_lsb": tdc.window_error_lsb(hits),
         "power_uw": tdc.average_power_w(idle_energy, hit_energy) * 1e6,
         "idle_uw": idle_energy / period * 1e6,
         "hit_energy_pj": hit_energy * 1e12,
+        "energy_hit_lead_ps": energy_hit["lead_ps"],
         "hits": len(hits),
         "bubbles": max(record["bubbles"] for record in records if record["strobed"]),
     }

@@ -1,11 +1,14 @@
-hipstrobe whole circuit: two hits 1 ns apart with their calibrations, window ends, stray pulses
+hipstrobe whole circuit: hits at leads of 2.0, 1.0 and 0.05 ns with their calibrations, stray pulses
 .include $ROOT/cells/toa_line.spice
 .include $ROOT/cells/hipstrobe.spice
 
-* CLK rises at T = 20 ns + n x 25 ns. Hits: lead 1.5 ns (T = 45), lead 0.5 ns with a second
-* pulse 2 ns after T (T = 120), a pulse 3 ns after an idle T (T = 195) followed by a hit at lead
-* 2.0 ns (T = 220), lead 0.05 ns held high through the TOA period after its calibrations
-* (T = 295 to 376 ns), and an idle period for the energy reference (T = 395).
+* The macro wakes from power-down at 0 ns and is released from reset by the CLK rise at 45 ns
+* at the latest. CLK rises at T = 20 ns + n x 25 ns. Hit A at lead 2.0 ns (T = 70) with a second
+* pulse 2 ns after T and a pulse 0.5 ns after the CLK fall that ends its period. A pulse held
+* high across the CAL2-to-TOA change of hit A (125 to 136 ns), an idle T = 145 with a pulse 3 ns
+* after it, then hit B at lead 1.0 ns (T = 170), whose three periods hold no other pulse and give
+* the hit energy. Hit C at lead 0.05 ns (T = 245) and an idle period for the energy reference
+* (T = 320).
 
 * SUPPLY AND SOURCES
 VDD vdd 0 {vdd}
@@ -14,11 +17,11 @@ RCLK clk_s clk 500
 VCALA cal_s cal_m pulse(0 {vdd} 16.835n 80p 80p 0.70125n 25n)
 VCALB cal_m 0 pulse(0 {vdd} 18.3975n 80p 80p 0.70125n 25n)
 RCAL cal_s calclk 500
-VPULSE pulse_s 0 pwl(0 0 43.46n 0 43.54n {vdd} 45.46n {vdd} 45.54n 0
-+ 119.46n 0 119.54n {vdd} 120.46n {vdd} 120.54n 0 121.96n 0 122.04n {vdd} 122.96n {vdd} 123.04n 0
-+ 197.96n 0 198.04n {vdd} 199.96n {vdd} 200.04n 0
-+ 217.96n 0 218.04n {vdd} 219.96n {vdd} 220.04n 0
-+ 294.91n 0 294.99n {vdd} 375.96n {vdd} 376.04n 0)
+VPULSE pulse_s 0 pwl(0 0 67.96n 0 68.04n {vdd} 68.96n {vdd} 69.04n 0
++ 71.96n 0 72.04n {vdd} 72.96n {vdd} 73.04n 0 82.96n 0 83.04n {vdd} 83.96n {vdd} 84.04n 0
++ 124.96n 0 125.04n {vdd} 135.96n {vdd} 136.04n 0 147.96n 0 148.04n {vdd} 148.96n {vdd} 149.04n 0
++ 168.96n 0 169.04n {vdd} 169.96n {vdd} 170.04n 0
++ 244.91n 0 244.99n {vdd} 245.91n {vdd} 245.99n 0)
 RPULSE pulse_s pulse 500
 VRST rst_s 0 pwl(0 0 14.96n 0 15.04n {vdd})
 RRST rst_s rst_n 500
@@ -27,10 +30,37 @@ RPD pd_s pd 500
 
 XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 
-.tran 0.25n 412n
+* The operating point of the whole macro needs source stepping or worse, so the run starts
+* from power-down with none (uic). VDDV and every node on it start at 0 V, the latches cleared,
+* and the header nodes on VDD at their power-down levels.
+.ic v(vdd)={vdd} v(pd)=0 v(xdut.clamp)={vdd} v(xdut.ready)=0 v(xdut.vddv)=0
++ v(xdut.xhdr.pdn)=0 v(xdut.xhdr.pdi)={vdd} v(xdut.xhdr.clamp_x)={vdd} v(xdut.xhdr.r1)=0
++ v(xdut.xhdr.g1)={vdd} v(xdut.xhdr.g2)={vdd} v(xdut.xhdr.g3)={vdd} v(xdut.xhdr.g3_n)=0
++ v(xdut.xhdr.diode_s)={vdd} v(xdut.xhdr.g1_low)=0 v(xdut.xhdr.kick)={vdd} v(xdut.xhdr.ref_en)=0
++ v(xdut.xhdr.det)=0 v(xdut.xhdr.en2_n)={vdd} v(xdut.xhdr.en2)=0 v(xdut.xhdr.ready_n)={vdd}
+.ic v(xdut.therm0)=0 v(xdut.therm1)=0 v(xdut.therm2)=0 v(xdut.therm3)=0 v(xdut.therm4)=0 v(xdut.therm5)=0 v(xdut.therm6)=0 v(xdut.therm7)=0
++ v(xdut.therm8)=0 v(xdut.therm9)=0 v(xdut.therm10)=0 v(xdut.therm11)=0 v(xdut.therm12)=0 v(xdut.therm13)=0 v(xdut.therm14)=0 v(xdut.therm15)=0
++ v(xdut.therm16)=0 v(xdut.therm17)=0 v(xdut.therm18)=0 v(xdut.therm19)=0 v(xdut.therm20)=0 v(xdut.therm21)=0 v(xdut.therm22)=0 v(xdut.therm23)=0
++ v(xdut.therm24)=0 v(xdut.therm25)=0 v(xdut.therm26)=0 v(xdut.therm27)=0 v(xdut.therm28)=0 v(xdut.therm29)=0 v(xdut.therm30)=0 v(xdut.therm31)=0
++ v(xdut.therm32)=0 v(xdut.therm33)=0 v(xdut.therm34)=0 v(xdut.therm35)=0 v(xdut.therm36)=0 v(xdut.therm37)=0 v(xdut.therm38)=0 v(xdut.therm39)=0
++ v(xdut.therm40)=0 v(xdut.therm41)=0 v(xdut.therm42)=0 v(xdut.therm43)=0 v(xdut.therm44)=0 v(xdut.therm45)=0 v(xdut.therm46)=0 v(xdut.therm47)=0
++ v(xdut.therm48)=0 v(xdut.therm49)=0 v(xdut.therm50)=0 v(xdut.therm51)=0 v(xdut.therm52)=0 v(xdut.therm53)=0 v(xdut.therm54)=0 v(xdut.therm55)=0
++ v(xdut.therm56)=0 v(xdut.therm57)=0 v(xdut.therm58)=0 v(xdut.therm59)=0 v(xdut.therm60)=0 v(xdut.therm61)=0 v(xdut.therm62)=0 v(xdut.therm63)=0
++ v(xdut.therm64)=0 v(xdut.therm65)=0 v(xdut.therm66)=0 v(xdut.therm67)=0 v(xdut.therm68)=0 v(xdut.therm69)=0 v(xdut.therm70)=0 v(xdut.therm71)=0
++ v(xdut.therm72)=0 v(xdut.therm73)=0 v(xdut.therm74)=0 v(xdut.therm75)=0 v(xdut.therm76)=0 v(xdut.therm77)=0 v(xdut.therm78)=0 v(xdut.therm79)=0
++ v(xdut.therm80)=0 v(xdut.therm81)=0 v(xdut.therm82)=0 v(xdut.therm83)=0 v(xdut.therm84)=0 v(xdut.therm85)=0 v(xdut.therm86)=0 v(xdut.therm87)=0
++ v(xdut.therm88)=0 v(xdut.therm89)=0 v(xdut.therm90)=0 v(xdut.therm91)=0 v(xdut.therm92)=0 v(xdut.therm93)=0 v(xdut.therm94)=0 v(xdut.therm95)=0
++ v(xdut.therm96)=0 v(xdut.therm97)=0 v(xdut.therm98)=0 v(xdut.therm99)=0 v(xdut.therm100)=0 v(xdut.therm101)=0 v(xdut.therm102)=0 v(xdut.therm103)=0
++ v(xdut.therm104)=0 v(xdut.therm105)=0 v(xdut.therm106)=0 v(xdut.therm107)=0 v(xdut.therm108)=0 v(xdut.therm109)=0 v(xdut.therm110)=0 v(xdut.therm111)=0
++ v(xdut.therm112)=0 v(xdut.therm113)=0 v(xdut.therm114)=0 v(xdut.therm115)=0 v(xdut.therm116)=0 v(xdut.therm117)=0 v(xdut.therm118)=0 v(xdut.therm119)=0
++ v(xdut.therm120)=0 v(xdut.therm121)=0 v(xdut.therm122)=0 v(xdut.therm123)=0 v(xdut.therm124)=0 v(xdut.therm125)=0 v(xdut.therm126)=0 v(xdut.therm127)=0
++ v(xdut.therm128)=0 v(xdut.therm129)=0 v(xdut.therm130)=0 v(xdut.therm131)=0 v(xdut.therm132)=0 v(xdut.therm133)=0 v(xdut.therm134)=0 v(xdut.therm135)=0
++ v(xdut.therm136)=0 v(xdut.therm137)=0 v(xdut.therm138)=0 v(xdut.therm139)=0 v(xdut.therm140)=0 v(xdut.therm141)=0 v(xdut.therm142)=0 v(xdut.therm143)=0
+
+.tran 0.25n 337n uic
 
 .control
-save v(vdd) v(clk) v(pulse) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) v(xdut.vddv) vdd#branch
+save v(vdd) v(clk) v(pulse) v(xdut.ready) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) v(xdut.vddv) vdd#branch
 let k = 0
 while k lt 144
   save v(xdut.therm$&k)
@@ -42,12 +72,13 @@ run
 let charge = integ(-i(vdd))
 let clk = v(clk)
 let pulse = v(pulse)
+let ready = v(xdut.ready)
 let cal1 = v(xdut.cal1)
 let cal2 = v(xdut.cal2)
 let strobed = v(xdut.strobed)
 let vdd = v(vdd)
 let vddv = v(xdut.vddv)
-set record = ( vdd vddv clk pulse cal1 cal2 strobed charge )
+set record = ( vdd vddv clk pulse ready cal1 cal2 strobed charge )
 let k = 0
 while k lt 144
   let therm$&k = v(xdut.therm$&k)
@@ -56,7 +87,7 @@ while k lt 144
 end
 set wr_singlescale
 set wr_vecnames
-wrdata macro_edges.txt clk pulse
+wrdata macro_edges.txt clk pulse ready
 linearize $record
 wrdata macro.txt $record
 .endc

@@ -33,20 +33,22 @@ VTHERM therm_src 0 PWL(0 0 181n 0 181.08n {vdd} 193.5n {vdd} 193.58n 0)
 RTHERM therm_src therm_last 500
 
 * BLOCK
-XDUT clk rst_n ready strobed therm_last cal1 cal2 shaper_rstn enc_clk vddv 0 run_control
+XDUT clk rst_n ready strobed therm_last cal1 cal2 shaper_rstn enc_clk mode_set vddv 0 run_control
 
 * OUTPUT LOADS
 C1 cal1 0 5f
 C2 cal2 0 5f
 C3 shaper_rstn 0 5f
 C4 enc_clk 0 5f
+C5 mode_set 0 5f
 XL1 cal1 0 0 vload vload cal1_load sky130_fd_sc_hd__inv_1
 XL2 cal2 0 0 vload vload cal2_load sky130_fd_sc_hd__inv_1
 XL3 shaper_rstn 0 0 vload vload shaper_rstn_load sky130_fd_sc_hd__inv_1
 XL4 enc_clk 0 0 vload vload enc_clk_load sky130_fd_sc_hd__inv_1
+XL5 mode_set 0 0 vload vload mode_set_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(vddv) v(cal1) v(cal2) v(shaper_rstn) v(enc_clk) v(xdut.released) i(vdut)
+save v(vddv) v(cal1) v(cal2) v(shaper_rstn) v(enc_clk) v(mode_set) v(xdut.released) i(vdut)
 tran 10p 300n
 
 * IDLE ENERGY
@@ -59,7 +61,7 @@ let idle_energy_fj = -idle_charge*v(vddv)[0]*1e15
 set idle_energy = "$&idle_energy_fj"
 
 * Samples are read from a copy on an even 10 ps grid
-linearize v(vddv) v(cal1) v(cal2) v(shaper_rstn) v(enc_clk) v(xdut.released)
+linearize v(vddv) v(cal1) v(cal2) v(shaper_rstn) v(enc_clk) v(mode_set) v(xdut.released)
 let step = time[1] - time[0]
 let vh = v(vddv)[0]/2
 let errors = 0
@@ -91,6 +93,70 @@ while k lt length(sample_ns)
   end
   if (level gt vh) ne sample_level[k]
     echo "wrong level of node $&node at $&t_ns ns"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+* MODE SET
+* MODE_SET must be high in every period that keeps its mode, fall while CLK is high before
+* each CLK fall that moves the mode (117.5, 142.5, 167.5 and 267.5 ns) and rise only after
+* both mode pins have reached the new mode. It is high again once the reset at 275 ns has
+* cleared the mode.
+compose set_ns values 60 97.5 112.5 137.5 162.5 187.5 197.5 247.5 262.5 280 297.5
+compose set_level values 1 1 0 0 0 1 1 1 0 1 1
+let k = 0
+while k lt length(set_ns)
+  let t_ns = set_ns[k]
+  let index = floor(t_ns*1e-9/step + 0.5)
+  if (v(mode_set)[index] gt vh) ne set_level[k]
+    echo "wrong MODE_SET at $&t_ns ns"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+compose change_ns values 117.5 142.5 167.5 267.5
+let mode_set_delay_ns = 0
+let changes = 0
+let k = 0
+while k lt length(change_ns)
+  let t1 = change_ns[k]*1e-9
+  let t2 = t1 + 6e-9
+  let t_set = -1
+  meas tran t_set when v(mode_set)=$&vh rise=1 from=$&t1 to=$&t2
+  let first = floor(t1/step + 0.5)
+  let last = floor(t2/step + 0.5)
+  let t_mode = 0
+  let moved = 0
+  if (v(cal1)[first] gt vh) ne (v(cal1)[last] gt vh)
+    let t_one = -1
+    meas tran t_one when v(cal1)=$&vh cross=1 from=$&t1 to=$&t2
+    let t_mode = t_one
+    let moved = 1
+  end
+  if (v(cal2)[first] gt vh) ne (v(cal2)[last] gt vh)
+    let t_two = -1
+    meas tran t_two when v(cal2)=$&vh cross=1 from=$&t1 to=$&t2
+    if t_two gt t_mode or t_two lt 0
+      let t_mode = t_two
+    end
+    let moved = 1
+  end
+  if moved eq 0
+    let t_mode = -1
+  end
+  if t_set gt 0 and t_mode gt 0
+    if t_set le t_mode
+      echo "MODE_SET rose before the mode pins after the fall at $&t1"
+      let errors = errors + 1
+    end
+    let delay = (t_set - t1)*1e9
+    if delay gt mode_set_delay_ns
+      let mode_set_delay_ns = delay
+    end
+    let changes = changes + 1
+  else
+    echo "mode change or MODE_SET rise not found after the fall at $&t1"
     let errors = errors + 1
   end
   let k = k + 1
@@ -128,6 +194,9 @@ else
   let errors = errors + 1
 end
 print enc_pulses
+if changes eq 4
+  print mode_set_delay_ns
+end
 print errors
 .endc
 .end

@@ -4,44 +4,47 @@ Sampler timing offset
 vdd vdd 0 {vdd}
 
 * LAUNCH
-* Three inverters make tap b rise, so its crossing with tap c is high.
-vlaunch launch 0 pwl(0 0 100p 0 180p {vdd})
+* Three inverters make tap b rise, so its crossing with tap c is high. The edge
+* starts at 700 ps so that the search can put the strobe 600 ps ahead of it.
+vlaunch launch 0 pwl(0 0 700p 0 780p {vdd})
 rlaunch launch drive0 500
-xmdrive1n drive1 drive0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdrive1p drive1 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmdrive2n drive2 drive1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdrive2p drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmdrive3n tapa drive2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdrive3p tapa drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmdrive1n drive1 drive0 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmdrive1p drive1 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmdrive2n drive2 drive1 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmdrive2p drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmdrive3n tapa drive2 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmdrive3p tapa drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * TAPS
-xmtapbn tapb tapa 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmtapbp tapb tapa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmtapcn tapc tapb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmtapcp tapc tapb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmtapdn tapd tapc 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmtapdp tapd tapc vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmtapen tape tapd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmtapep tape tapd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-cwtapa tapa 0 1.5f
-cwtapb tapb 0 1.5f
-cwtapc tapc 0 1.5f
-cwtapd tapd 0 1.5f
+xmtapbn tapb tapa 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtapbp tapb tapa vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmtapcn tapc tapb 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtapcp tapc tapb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmtapdn tapd tapc 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtapdp tapd tapc vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmtapen tape tapd 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtapep tape tapd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* drawn wiring of a slice tap
+cwdrive2 drive2 0 6.5f
+cwtapa tapa 0 6.5f
+cwtapb tapb 0 6.5f
+cwtapc tapc 0 6.5f
+cwtapd tapd 0 6.5f
+cwtape tape 0 6.5f
 
 * STROBE BUFFER
 * copy of the slice's buffer with its eight samplers and wire on the clock
 * The search below moves this edge with alter, so the netlist is expanded only once.
-vstrobe strobesource 0 pwl(0 0 1.8n 0 1.88n {vdd} 2.4n {vdd} 2.48n 0)
+vstrobe strobesource 0 pwl(0 0 1.8n 0 1.88n {vdd} 2.8n {vdd} 2.88n 0)
 rstrobe strobesource strobe 500
 xmstrobe1n strobeb strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmstrobe1p strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmstrobe2n clk strobeb 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xmstrobe2p clk strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-cwclk clk 0 8f
+cwclk clk 0 38f
 
 * SAMPLERS
-* The high crossing (even samplers) is the worse parity: 20 samples gave a sigma
-* of 0.077 bin against 0.056 at tt and 0.104 against 0.068 at ss 1.62 V -20 C.
+* The high crossing (even samplers) is the worse parity, so it is the one measured.
 xdut tapb tapc clk q vdd 0 sampler
 xbefore tapa tapb clk qbefore vdd 0 sampler
 xafter tapd tapc clk qafter vdd 0 sampler
@@ -77,7 +80,7 @@ xlqclock4 qclock4 0 0 vdd vdd lqclock4 sky130_fd_sc_hd__inv_1
 save v(vdd) v(tapa) v(tapb) v(tapc) v(clk) v(q)
 
 * EDGE THROUGH THE TAPS, STROBE AFTER IT
-tran 5p 2.6n
+tran 5p 3.1n
 let vh = v(vdd)[0]/2
 let ta = -1
 let tc = -1
@@ -101,22 +104,23 @@ set valid = $&valid
 
 * STROBE SEARCH
 * Vectors live in one plot only, so the search state is kept in variables. The
-* bracket puts the clock between 200 ps before and 20 ps after the tap crossing,
-* and twelve halvings leave 0.054 ps. Q is read after the strobe has fallen, so
-* the latch must also hold through the reset.
+* bracket puts the clock between 600 ps before and 120 ps after the tap crossing,
+* wide enough for the latency of the drawn sampler, and thirteen halvings leave
+* 0.09 ps. The strobe is 1 ns wide, as in the slice bench, and Q is read after
+* it has fallen, so the latch must also hold through the reset.
 if $valid gt 0
-  let low = $cross - $buffer - 40e-12 - 200e-12
-  let high = low + 220e-12
+  let low = $cross - $buffer - 40e-12 - 600e-12
+  let high = low + 720e-12
   set low = $&low
   set high = $&high
   set start = $&low
   set end = $&high
-  repeat 12
+  repeat 13
     let mid = ($low + $high)/2
     let top = mid + 80e-12
-    let fall = mid + 400e-12
-    let bottom = mid + 480e-12
-    let stop = mid + 0.6e-9
+    let fall = mid + 1e-9
+    let bottom = mid + 1.08e-9
+    let stop = mid + 1.3e-9
     set mid = $&mid
     alter @vstrobe[pwl] = [ 0 0 $&mid 0 $&top $vhigh $&fall $vhigh $&bottom 0 ]
     tran 5p $&stop

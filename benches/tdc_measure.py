@@ -181,6 +181,7 @@ def measured_hits(records):
         lead = (record["rise"] - record["hits"][0]) * 1e12
         hits.append({
             "rise": record["rise"],
+            "edge": record["hits"][0],
             "lead_ps": lead,
             "taps": record["taps"],
             "cal1": first["taps"],
@@ -212,31 +213,42 @@ def interval_error_lsb(first, second):
     return abs(measured - actual) / bin_ps
 
 
+def interval_pair(hits, spacing_ps=1000.0, tolerance_ps=50.0):
+    """The first two hits, in time, whose leads differ by spacing_ps."""
+    ordered = sorted(hits, key=lambda hit: hit["rise"])
+    for index, first in enumerate(ordered):
+        for second in ordered[index + 1:]:
+            if abs(abs(first["lead_ps"] - second["lead_ps"]) - spacing_ps) <= tolerance_ps:
+                return first, second
+    raise MeasureError(f"no two measured hits {spacing_ps:.0f} ps apart")
+
+
+def require_leads(hits, leads_ps, tolerance_ps=50.0):
+    """Fails unless every lead in leads_ps has a measured hit within tolerance_ps."""
+    for lead in leads_ps:
+        if not any(abs(hit["lead_ps"] - lead) <= tolerance_ps for hit in hits):
+            raise MeasureError(f"no measured hit at a lead of {lead:.0f} ps")
+
+
+def quiet_hit(hits, pulse_edges, before_s, length_s):
+    """The first hit whose energy window holds no PULSE edge but its own rise and fall.
+
+    pulse_edges is every PULSE crossing, rising and falling, in time order.
+    """
+    for hit in sorted(hits, key=lambda hit: hit["rise"]):
+        start = hit["rise"] - before_s
+        inside = [edge for edge in pulse_edges if start <= edge <= start + length_s]
+        if len(inside) == 2 and inside[0] == hit["edge"]:
+            return hit
+    raise MeasureError("every hit has another PULSE edge in its energy window")
+
+
 def window_error_lsb(hits):
     """Worst error of TOA_PS against the edge time after T - 2 ns, in bins."""
     if not hits:
         raise MeasureError("no measured hit")
     return max(abs(hit["toa_ps"] - (WINDOW_PS - hit["lead_ps"])) / hit["bin_ps"] for hit in hits)
 
-
-def swept_bin(leads_ps, taps):
-    """Least-squares bin and offset from a swept edge: taps x bin = lead + offset."""
-    if len(leads_ps) != len(taps):
-        raise MeasureError("leads and codes differ in number")
-    if len(set(taps)) < 3:
-        raise MeasureError("a swept edge needs at least three distinct codes")
-    count = len(taps)
-    mean_lead = sum(leads_ps) / count
-    mean_taps = sum(taps) / count
-    spread = sum((lead - mean_lead) ** 2 for lead in leads_ps)
-    slope = sum((lead - mean_lead) * (code - mean_taps) for lead, code in zip(leads_ps, taps)) / spread
-    if slope <= 0:
-        raise MeasureError("the code does not rise with lead")
-    bin_ps = 1 / slope
-    return bin_ps, mean_taps * bin_ps - mean_lead
-
-
-# ENERGY
 
 def energy_j(table, start, stop, vdd):
     """Supply energy between two instants from the cumulative supply charge."""

@@ -1,5 +1,5 @@
 * hipstrobe edge shaper
-.subckt edge_shaper PULSE CLK CALCLK CAL1 CAL2 RSTN LAUNCH STROBE STROBED VDDV VSS
+.subckt edge_shaper PULSE CLK CALCLK CAL1 CAL2 MODE_SET RSTN LAUNCH STROBE STROBED VDDV VSS
 
 * MODE DECODE
 * min size, these nets only move just after a CLK fall
@@ -11,30 +11,39 @@ XNCAL cal toa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XPCAL cal toa VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNRST reset RSTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRST reset RSTN VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNMP mode_pending MODE_SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPMP mode_pending MODE_SET VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT GATES
-* PULSE and CALCLK see identical first gates, pin on the output side.
-* Wide NMOS for a fast launch, wide PMOS for a fast CALCLK fall into the strobe leg
+* PULSE, CALCLK and CLK see the same first gate, pin on the output side. Wide NMOS for a
+* fast launch, wide PMOS for a fast CALCLK fall into the strobe leg. The CLK gate is a
+* one-third copy, since it switches every period
 XNPG1 pulse_gate PULSE pulse_gate_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNPG2 pulse_gate_s toa VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPPG1 pulse_gate PULSE VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPPG2 pulse_gate toa VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPPG1 pulse_gate PULSE VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPPG2 pulse_gate toa VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNCG1 cal_gate CALCLK cal_gate_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNCG2 cal_gate_s cal VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPCG1 cal_gate CALCLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPCG2 cal_gate cal VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCG1 cal_gate CALCLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCG2 cal_gate cal VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNKG1 clock_gate CLK clock_gate_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKG2 clock_gate_s toa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKG1 clock_gate CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+XPKG2 clock_gate toa VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 * copy of the cal_leg input, so that pulse_gate and cal_gate carry the same load
-XNPD1 pulse_dummy pulse_gate pulse_dummy_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNPD2 pulse_dummy_s VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPPD1 pulse_dummy pulse_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPPD2 pulse_dummy VSS VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNPD1 pulse_dummy pulse_gate pulse_dummy_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNPD2 pulse_dummy_s VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPD1 pulse_dummy pulse_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPD2 pulse_dummy VSS VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LAUNCH CLOCK
-* wide PMOS, drives the clocks of both flops
-XNLC1 launch_clock pulse_gate launch_clock_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNLC2 launch_clock_s cal_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPLC1 launch_clock pulse_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPLC2 launch_clock cal_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each input drives one outer and one inner NMOS, so that both legs see the same stack
+XNLC1 launch_clock pulse_gate launch_clock_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLC2 launch_clock_s1 cal_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLC3 launch_clock cal_gate launch_clock_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLC4 launch_clock_s2 pulse_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLC1 launch_clock pulse_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLC2 launch_clock cal_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pass gates of both flops
 XNLCB launch_clock_b launch_clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLCB launch_clock_b launch_clock VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -59,8 +68,8 @@ XPMF master launch_clock_b master_hold VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 XNSL ARM launch_clock master_b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPSL ARM launch_clock_b master_b VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * line driver: first-tap input and 5 fF of wire
-XNLA LAUNCH ARM VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPLA LAUNCH ARM VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLA LAUNCH ARM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPLA LAUNCH ARM VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * min size slave hold
 XNSK slave_hold LAUNCH slave_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSR slave_s line_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,12 +80,18 @@ XPSF ARM launch_clock slave_hold VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 
 * SECOND-RISE FLOP
 * Takes LAUNCH at each rise of the launch clock, so it is high from the second CALCLK rise.
-* Its clock comes one stage late to widen the hold margin against the launch. Min size,
-* off the timed paths, cleared only in CAL periods
+* Its master closes on second_clock, one stage after the launch clock, while LAUNCH rises
+* two stages after it, so the hold at the launch would be a race. The long channels delay
+* its input by about 130 ps at ff, 1.98 V, -20 C. second is needed only 1.56 ns later.
+* Min size, cleared only in CAL periods
+XNQD1 second_input_b LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPQD1 second_input_b LAUNCH VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNQD2 second_input second_input_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPQD2 second_input second_input_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNQC second_clock launch_clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPQC second_clock launch_clock_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNQI second_master launch_clock_b LAUNCH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPQI second_master second_clock LAUNCH VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNQI second_master launch_clock_b second_input VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPQI second_master second_clock second_input VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNQK second_master_b second_master second_master_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNQR second_master_s second_clear_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPQK second_master_b second_master VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,31 +128,34 @@ XNQU qualify qualify_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XPQU qualify qualify_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STROBE SOURCE
-* The CALCLK leg takes one stage more than the CLK leg. The 0.42 um channels of the
-* CLK leg stand in for it and match the two legs at tt
-XNCK1 clock_leg CLK clock_leg_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNCK2 clock_leg_s toa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPCK1 clock_leg CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPCK2 clock_leg toa VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wide NMOS, the CALCLK fall is on the critical edge here
-XNCL1 cal_leg cal_gate cal_leg_s VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNCL2 cal_leg_s qualify VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPCL1 cal_leg cal_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPCL2 cal_leg qualify VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* min size merge, switches every period
-XNSS1 latch_clock clock_leg latch_clock_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSS2 latch_clock_s cal_leg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPSS1 latch_clock clock_leg VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The CAL strobe is a CALCLK fall and the TOA strobe a CLK rise, while both launches are
+* rises, so the CALCLK leg always has one inversion more than the CLK leg. The CLK leg is
+* a copy of the input gates and the extra load on clock_gate stands in for the cal_leg
+* fall. Both are NMOS pull-downs, so they track over process, supply and temperature
+XNCL1 cal_leg cal_gate cal_leg_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCL2 cal_leg_s qualify VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCL1 cal_leg cal_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCL2 cal_leg qualify VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKC clock_gate_load clock_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPKC clock_gate_load clock_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* merge, with each input on one outer and one inner NMOS as in the launch clock
+XNSS1 latch_clock clock_gate latch_clock_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSS2 latch_clock_s1 cal_leg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSS3 latch_clock cal_leg latch_clock_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSS4 latch_clock_s2 clock_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSS1 latch_clock clock_gate VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPSS2 latch_clock cal_leg VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DELAY D1
 * long NMOS sets d1, so that a hit up to T sets the enable
-XND1 latch_clock_b latch_clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1 latch_clock_b latch_clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD1 latch_clock_b latch_clock VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ENABLE LATCH
 * Set-reset latch, set by a launch while latch_clock_b is high and cleared by the line
-* reset. Wide devices on the set path only, to keep the setup and the time constant short
+* reset. Wide devices on the set path only, to keep the setup short. Its time constant is
+* about 30 ps at tt but near 200 ps at ss, 1.62 V, -20 C, where it balances near threshold,
+* so d2 is only two time constants there
 XNEL launched ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPEL launched ARM VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNES1 enable_set_b launched enable_set_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -152,25 +170,35 @@ XNEB1 enable_b enable enable_b_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 XNEB2 enable_b_s line_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPEB1 enable_b enable VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPEB2 enable_b line_reset_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each filter passes one side only once it is a threshold above the other, so a latch
+* that has not resolved drives neither the strobe gate nor the line reset. go lets the
+* strobe leave, no_launch lets the line reset in a period without a hit
+XPEF1 go enable_b enable VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNEF1 go enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPEF2 no_launch enable enable_b VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNEF2 no_launch enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DELAY D2
-* long PMOS sets d2, 0.42 ns at slow
+* long PMOS sets d2, about 0.4 ns at slow
 XND2 strobe_timed latch_clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD2 strobe_timed latch_clock_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STROBE GATE AND SPINE DRIVER
-* Gate input kept small as strobe_timed switches every period, then a taper of about
-* three a stage into the 18 slice buffers and 80 fF of spine
+* strobe_set = (strobe_timed | strobe_set) & go, so that the strobe holds until the line
+* reset clears the enable. Gate input kept small as strobe_timed switches every period,
+* then a taper of about three a stage into the 18 slice buffers and 80 fF of spine
 XNSG1 strobe_set_b strobe_timed strobe_set_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNSG2 strobe_set_s enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPSG1 strobe_set_b strobe_timed VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPSG2 strobe_set_b enable VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSG3 strobe_set_b strobe_set strobe_set_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSG2 strobe_set_s go VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPSG1 strobe_set_b strobe_timed strobe_hold_p VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSG3 strobe_hold_p strobe_set VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSG2 strobe_set_b go VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSP1 strobe_set strobe_set_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XPSP1 strobe_set strobe_set_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNSP2 strobe_drive_b strobe_set VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSP2 strobe_drive_b strobe_set VDDV VDDV sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNSP3 STROBE strobe_drive_b VSS VSS sky130_fd_pr__nfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XPSP3 STROBE strobe_drive_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XNSP2 strobe_drive_b strobe_set VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPSP2 strobe_drive_b strobe_set VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSP3 STROBE strobe_drive_b VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XPSP3 STROBE strobe_drive_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * STROBED FLAG
 * Set by the strobe, cleared once the line reset has been released. The clear is gated
@@ -200,32 +228,40 @@ XPFO STROBED strobed_q_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 XNSD1 strobe_late_b STROBED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPSD1 strobe_late_b STROBED VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSD2 strobe_late strobe_late_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPSD2 strobe_late strobe_late_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSD2 strobe_late strobe_late_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CAL PERIOD HOLD
-* High with CLK in CAL periods. The 3 um NMOS delays its fall, so that the line reset
-* outlasts the mode change after the CLK fall. Runs in CAL periods only
-XNCC1 cal_hold_b CLK cal_hold_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNCC2 cal_hold_s cal VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPCC1 cal_hold_b CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPCC2 cal_hold_b cal VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNCH cal_hold cal_hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPCH cal_hold cal_hold_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CAL PERIOD CLOCK
+* CLK in CAL periods. Runs in CAL periods only
+XNCC1 cal_clock_b CLK cal_clock_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCC2 cal_clock_s cal VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCC1 cal_clock_b CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCC2 cal_clock_b cal VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCH cal_clock cal_clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCH cal_clock cal_clock_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LINE RESET
-* line_reset = !RSTN | (strobe_timed | cal_hold) & (!enable | strobe_late). Without a
-* strobe it follows strobe_timed, with one it waits for strobe_late, so the nanosecond
-* delay runs on strobes only. Min size
+* line_reset = !RSTN | (strobe_timed | cal_clock | !MODE_SET) & (no_launch | strobe_late |
+* cal_clock & ARM). Without a hit it follows the enable latch once that has resolved, with
+* one it waits for strobe_late, so the nanosecond delay runs on strobes only. A CAL period
+* without its launch is reset at the CLK rise. Run control drops MODE_SET while CLK is high
+* before a mode change and raises it once the new mode is in place, so the reset is
+* released only then, however late the mode pins move. Min size
 XNLR1 line_reset_b strobe_timed line_reset_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNLR2 line_reset_b cal_hold line_reset_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNLR3 line_reset_s enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNLR4 line_reset_s strobe_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNLR5 line_reset_b reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR2 line_reset_b cal_clock line_reset_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR3 line_reset_b mode_pending line_reset_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR4 line_reset_s no_launch VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR5 line_reset_s strobe_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR7 line_reset_s cal_clock line_reset_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR8 line_reset_c ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLR6 line_reset_b reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLR1 line_reset_b strobe_timed line_reset_p1 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPLR2 line_reset_p1 cal_hold line_reset_p3 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPLR3 line_reset_b enable_b line_reset_p2 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPLR4 line_reset_p2 strobe_late line_reset_p3 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPLR5 line_reset_p3 reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR2 line_reset_p1 cal_clock line_reset_p2 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR3 line_reset_p2 mode_pending line_reset_p4 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR4 line_reset_b no_launch line_reset_p3 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR5 line_reset_p3 strobe_late line_reset_p5 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR7 line_reset_p5 cal_clock line_reset_p4 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR8 line_reset_p5 ARM line_reset_p4 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLR6 line_reset_p4 reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNLRB line_reset line_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLRB line_reset line_reset_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clear of the second-rise flop, in CAL periods and at reset

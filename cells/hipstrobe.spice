@@ -4,7 +4,7 @@
 
 * BLOCKS
 XHDR PD VDD VDDV READY CLAMP VSS power_header
-XSHP PULSE CLK CALCLK CAL1 CAL2 SHAPER_RSTN LAUNCH STROBE STROBED VDDV VSS edge_shaper
+XSHP PULSE CLK CALCLK CAL1 CAL2 MODE_SET SHAPER_RSTN LAUNCH STROBE STROBED VDDV VSS edge_shaper
 XLINE LAUNCH STROBE
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15
 + THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31
@@ -16,7 +16,7 @@ XLINE LAUNCH STROBE
 + THERM112 THERM113 THERM114 THERM115 THERM116 THERM117 THERM118 THERM119 THERM120 THERM121 THERM122 THERM123 THERM124 THERM125 THERM126 THERM127
 + THERM128 THERM129 THERM130 THERM131 THERM132 THERM133 THERM134 THERM135 THERM136 THERM137 THERM138 THERM139 THERM140 THERM141 THERM142 THERM143
 + VDDV VSS toa_line
-XRC CLK RST_N READY STROBED THERM143 CAL1 CAL2 SHAPER_RSTN ENC_CLK VDDV VSS run_control
+XRC CLK RST_N READY STROBED THERM143 CAL1 CAL2 SHAPER_RSTN ENC_CLK MODE_SET VDDV VSS run_control
 CwSTROBED STROBED VSS 5f
 
 * ENCODER INPUT LOAD

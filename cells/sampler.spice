@@ -3,16 +3,22 @@
 .subckt sampler INP INN CLK Q VDDV VSS
 
 * CLOCK PHASES
-* CLKB is skewed to fall early so that the PMOS integrator starts with the NMOS one.
+* CLKB is skewed to fall early and releases the G nodes. CLKD starts the NMOS
+* tail and CLKE the PMOS tail one inverter later, which sets the parity balance
+* of the drawn slice, where FP and FN carry about 4 fF of wire on their way to
+* the G nodes.
 XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMCP CLKB CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* CLKD delays the NMOS tail by one fast inverter, which sets the parity balance
 XMDN CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDP CLKD CLKB VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1.68 um pull-down, two drawn fingers, sets how far the PMOS tail trails the NMOS one
+XMFN CLKE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMFP CLKE CLKD VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS INTEGRATOR
-* minimum tail and pair, strong enough at the high crossing and light on the taps
-XMTN TAIL CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pair, strong enough at the high crossing and light on the taps
+* The tail's 0.18 um length trims the parity balance of the drawn slice.
+XMTN TAIL CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP FP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN FN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRP FP CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -20,7 +26,7 @@ XMRN FN CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * PMOS INTEGRATOR
 * wide tail and 0.64 um pair match the NMOS side's aperture at the low crossing
-XMTP PTAIL CLKB VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMTP PTAIL CLKE VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMPP GP INP PTAIL VDDV sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPN GN INN PTAIL VDDV sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMEP GP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

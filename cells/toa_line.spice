@@ -15,8 +15,8 @@
 * FIRST-TAP DRIVER
 XMND0 LB LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x tap, takes the shaper's output
 XMPD0 LB LAUNCH VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMND1 TIN LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap size, so TIN has a tap's edge
-XMPD1 TIN LB VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMND1 TIN LB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tap size, so TIN has a tap's edge
+XMPD1 TIN LB VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 CwLB LB VSS 1f
 CwTIN TIN VSS 1.5f
 
@@ -42,10 +42,10 @@ XS17 T135 T143 STROBE Q136 Q137 Q138 Q139 Q140 Q141 Q142 Q143 VDDV VSS toa_slice
 
 * DUMMY END LOAD
 * The last tap sees the next inverter and a second sampler input, like every tap inside the line.
-XMNE TEND T143 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPE TEND T143 VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNE TEND T143 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPE TEND T143 VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XSE TEND T143 VSS QEND VDDV VSS sampler
-CwTEND TEND VSS 1.5f
+CwTEND TEND VSS 6.5f $ a drawn tap's wiring
 
 * SPINE WIRE
 CwSTROBE STROBE VSS 80f

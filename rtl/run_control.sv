@@ -9,7 +9,8 @@ module run_control (
     output logic cal1,
     output logic cal2,
     output logic shaper_rst_n,
-    output logic enc_clk
+    output logic enc_clk,
+    output logic mode_set
 );
 
     logic arst_n;
@@ -17,6 +18,11 @@ module run_control (
     logic sync_clk;
     logic released;     // second synchroniser flop, frees the sequencer
     logic advance;      // mode changes at the coming CLK fall
+    logic target_gate;
+    logic target_cal1;  // mode that the coming CLK fall brings
+    logic target_cal2;
+    logic cal1_done;
+    logic cal2_done;
 
     assign arst_n = rst_n & ready;
 
@@ -66,5 +72,51 @@ module run_control (
             cal1 <= ~(cal1 | cal2);
             cal2 <= cal1;
         end
+
+    // MODE SET
+    // The shaper releases its line reset after a CLK fall only once MODE_SET
+    // is high. The target latches take the successor while CLK is high in a
+    // period that advances, so MODE_SET falls well before the fall and rises
+    // once both mode flops hold the new mode. Neither state between CAL1 and
+    // CAL2 (TOA or both high) equals the target. Idle periods clock nothing,
+    // and the targets then hold TOA from the last advance or the reset.
+    sky130_fd_sc_hd__and2_1 target_clock (
+        .A(clk),
+        .B(advance),
+        .X(target_gate)
+    );
+
+    sky130_fd_sc_hd__dlrtp_1 target_latch1 (
+        .D(~(cal1 | cal2)),
+        .GATE(target_gate),
+        .RESET_B(released),
+        .Q(target_cal1)
+    );
+
+    sky130_fd_sc_hd__dlrtp_1 target_latch2 (
+        .D(cal1),
+        .GATE(target_gate),
+        .RESET_B(released),
+        .Q(target_cal2)
+    );
+
+    // Kit cells, so that synthesis keeps the comparator free of hazards
+    sky130_fd_sc_hd__xnor2_1 compare1 (
+        .A(cal1),
+        .B(target_cal1),
+        .Y(cal1_done)
+    );
+
+    sky130_fd_sc_hd__xnor2_1 compare2 (
+        .A(cal2),
+        .B(target_cal2),
+        .Y(cal2_done)
+    );
+
+    sky130_fd_sc_hd__and2_1 compare (
+        .A(cal1_done),
+        .B(cal2_done),
+        .X(mode_set)
+    );
 
 endmodule

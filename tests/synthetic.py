@@ -64,12 +64,15 @@ def table(plan, idle_watts=10e-6, hit_joules=30e-12, pd_release=None, ready_dela
     return columns
 
 
-def edges(plan, step=5e-12, shift=0.0):
-    """CLK and PULSE at a fine step, with every PULSE edge moved later by shift."""
+def edges(plan, step=5e-12, shift=0.0, ready_at=None):
+    """CLK and PULSE at a fine step, with every PULSE edge moved later by shift, and READY if given."""
     stop = FIRST_RISE + len(plan) * PERIOD + 4e-9
     time = [index * step for index in range(int(stop / step) + 1)]
     rises = [FIRST_RISE + index * PERIOD for index in range(len(plan))]
     starts = [rise - lead * 1e-9 + shift for rise, entry in zip(rises, plan) for lead in entry.get("pulse", [])]
     clk = [VDD if (when - FIRST_RISE) % PERIOD < 12.5e-9 and when >= FIRST_RISE - 1e-12 else 0.0 for when in time]
     pulse = [VDD if any(start <= when < start + 1e-9 for start in starts) else 0.0 for when in time]
-    return {"time": time, "clk": clk, "pulse": pulse}
+    record = {"time": time, "clk": clk, "pulse": pulse}
+    if ready_at is not None:
+        record["ready"] = [VDD if when >= ready_at else 0.0 for when in time]
+    return record

@@ -7,7 +7,6 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 sys.path.insert(0, HERE)
 
-import calibration
 import macro
 import synthetic
 import tdc_measure as tdc
@@ -66,19 +65,6 @@ def test_toa_ps_known_answer():
         tdc.toa_ps(42, 85, 35)
 
 
-def test_swept_bin_known_answer_in_either_order():
-    leads = [125.0 * index for index in range(17)]
-    taps = [int((lead + 300.0) // 40.0) for lead in leads]
-    bin_ps, offset = tdc.swept_bin(leads, taps)
-    assert bin_ps == pytest.approx(40.0, rel=0.01)
-    assert offset == pytest.approx(300.0, abs=25.0)
-    assert tdc.swept_bin(leads[::-1], taps[::-1]) == pytest.approx((bin_ps, offset))
-    with pytest.raises(tdc.MeasureError):
-        tdc.swept_bin(leads, taps[::-1])
-    with pytest.raises(tdc.MeasureError):
-        tdc.swept_bin(leads[:2], taps[:2])
-
-
 def hit(lead_ps, toa_ps, bin_ps=40.0):
     return {"lead_ps": lead_ps, "toa_ps": toa_ps, "bin_ps": bin_ps}
 
@@ -97,6 +83,41 @@ def test_window_error_picks_the_worst_in_either_order():
     assert tdc.window_error_lsb([bad, good]) == pytest.approx(2.0)
     with pytest.raises(tdc.MeasureError):
         tdc.window_error_lsb([])
+
+
+def timed_hit(rise_ns, lead_ps):
+    return {"rise": rise_ns * 1e-9, "edge": rise_ns * 1e-9 - lead_ps * 1e-12, "lead_ps": lead_ps}
+
+
+def test_interval_pair_takes_hits_one_ns_apart_in_either_order():
+    early, late, end = timed_hit(45.0, 2000.0), timed_hit(145.0, 1000.0), timed_hit(220.0, 50.0)
+    assert tdc.interval_pair([early, late, end]) == (early, late)
+    assert tdc.interval_pair([end, late, early]) == (early, late)
+    with pytest.raises(tdc.MeasureError):
+        tdc.interval_pair([early, end])
+    with pytest.raises(tdc.MeasureError):
+        tdc.interval_pair([timed_hit(45.0, 2000.0), timed_hit(145.0, 1500.0)])
+
+
+def test_require_leads_at_both_window_ends():
+    hits = [timed_hit(45.0, 1990.0), timed_hit(145.0, 1000.0), timed_hit(220.0, 60.0)]
+    tdc.require_leads(hits, (2000.0, 50.0))
+    with pytest.raises(tdc.MeasureError, match="50 ps"):
+        tdc.require_leads(hits[:2], (2000.0, 50.0))
+    with pytest.raises(tdc.MeasureError, match="2000 ps"):
+        tdc.require_leads(hits[1:], (2000.0, 50.0))
+
+
+def test_quiet_hit_skips_a_hit_with_a_stray_pulse():
+    first, second = timed_hit(45.0, 2000.0), timed_hit(145.0, 1000.0)
+    own = [first["edge"], first["edge"] + 1e-9, second["edge"], second["edge"] + 1e-9]
+    stray = [47e-9, 48e-9]
+    edges = sorted(own + stray)
+    assert tdc.quiet_hit([first, second], edges, 9e-9, 75e-9) is second
+    assert tdc.quiet_hit([second, first], edges, 9e-9, 75e-9) is second
+    assert tdc.quiet_hit([first, second], sorted(own), 9e-9, 75e-9) is first
+    with pytest.raises(tdc.MeasureError):
+        tdc.quiet_hit([first], edges, 9e-9, 75e-9)
 
 
 def test_power_known_answer():
@@ -161,83 +182,138 @@ def test_sequence_overflow_takes_no_calibration():
 
 # BENCH FIGURES
 
+# The macro bench's plan: bin 1562.5 / 39 ps, offset about 0.32 ns. Hit A at lead 2.0 ns with
+# stray pulses 2 ns after T and just after the CLK fall, an idle T with a pulse 3 ns after it,
+# hit B at lead 1.0 ns, hit C at lead 0.05 ns, and an idle period.
+MACRO_PLAN = [
+    {"mode": "toa", "strobed": False, "taps": 0},
+    {"mode": "toa", "strobed": True, "taps": 59, "pulse": [2.0, -2.0]},
+    {"mode": "cal1", "strobed": True, "taps": 28, "pulse": [12.0]},
+    {"mode": "cal2", "strobed": True, "taps": 67},
+    {"mode": "toa", "strobed": False, "taps": 0, "pulse": [-3.0]},
+    {"mode": "toa", "strobed": True, "taps": 33, "pulse": [1.0]},
+    {"mode": "cal1", "strobed": True, "taps": 28},
+    {"mode": "cal2", "strobed": True, "taps": 67},
+    {"mode": "toa", "strobed": True, "taps": 9, "pulse": [0.05]},
+    {"mode": "cal1", "strobed": True, "taps": 28},
+    {"mode": "cal2", "strobed": True, "taps": 67},
+    {"mode": "toa", "strobed": False, "taps": 0},
+]
+
+
+def macro_record(plan, **options):
+    """The macro bench's two records: READY rises at 11 ns, before the first CLK rise."""
+    table = synthetic.table(plan, pd_release=1e-9, ready_delay=10e-9, **options)
+    return table, synthetic.edges(plan, ready_at=11e-9)
+
+
 def test_macro_figures_known_answer():
-    result = macro.figures(synthetic.table(PLAN, idle_watts=10e-6, hit_joules=30e-12))
+    table, edges = macro_record(MACRO_PLAN, idle_watts=10e-6, hit_joules=30e-12)
+    result = macro.figures(table, edges)
     bin_ps = 1562.5 / 39
-    assert result["hit1_toa_ps"] == pytest.approx(1218.75 - 28 * bin_ps)
-    assert result["interval_error_lsb"] == pytest.approx(abs(25 * bin_ps - 1000.0) / bin_ps, abs=0.05)
+    assert result["hits"] == 3
+    assert result["hit1_toa_ps"] == pytest.approx(1218.75 - 31 * bin_ps)
+    assert result["hit2_toa_ps"] == pytest.approx(1218.75 - 5 * bin_ps)
+    assert result["hit1_lead_ps"] - result["hit2_lead_ps"] == pytest.approx(1000.0, abs=6.0)
+    spacing = result["hit1_lead_ps"] - result["hit2_lead_ps"]
+    assert result["interval_error_lsb"] == pytest.approx(abs(26 * bin_ps - spacing) / bin_ps, abs=0.01)
+    errors = [abs(1218.75 - (taps - 28) * bin_ps - (2000.0 - result[f"hit{number}_lead_ps"])) / bin_ps
+              for number, taps in ((1, 59), (2, 33), (3, 9))]
+    assert errors[2] > errors[0] > errors[1]
+    assert result["toa_error_lsb"] == pytest.approx(errors[2], abs=0.01)
+    assert result["energy_hit_lead_ps"] == pytest.approx(1000.0, abs=1.0)
     assert result["power_uw"] == pytest.approx(10.0 + 12.0, rel=0.02)
     assert result["idle_uw"] == pytest.approx(10.0, rel=0.02)
 
 
+def test_macro_hit_energy_from_the_quiet_hit():
+    table, edges = macro_record(MACRO_PLAN, idle_watts=10e-6, hit_joules=30e-12)
+    # Extra charge at the stray pulse after hit A's strobe lands in A's window only.
+    for row, when in enumerate(table["time"]):
+        if when >= 50e-9:
+            table["charge"][row] += 60e-12 / synthetic.VDD
+    result = macro.figures(table, edges)
+    assert result["hit_energy_pj"] == pytest.approx(30.0, rel=0.02)
+
+
 def test_macro_refuses_a_missing_code():
-    plan = [dict(entry) for entry in PLAN]
+    plan = [dict(entry) for entry in MACRO_PLAN]
     plan[6]["strobed"] = False
     with pytest.raises(tdc.MeasureError):
-        macro.figures(synthetic.table(plan))
+        macro.figures(*macro_record(plan))
 
 
 def test_macro_refuses_a_hit_read_as_overflow():
-    plan = [dict(entry) for entry in PLAN]
-    plan[4] = {"mode": "toa", "strobed": True, "taps": 144, "pulse": [0.5]}
-    plan[5] = {"mode": "toa", "strobed": False, "taps": 0}
+    plan = [dict(entry) for entry in MACRO_PLAN]
+    plan[5] = {"mode": "toa", "strobed": True, "taps": 144, "pulse": [1.0]}
     plan[6] = {"mode": "toa", "strobed": False, "taps": 0}
+    plan[7] = {"mode": "toa", "strobed": False, "taps": 0}
     with pytest.raises(tdc.MeasureError, match="not measured"):
-        macro.figures(synthetic.table(plan))
+        macro.figures(*macro_record(plan))
+
+
+def test_macro_refuses_a_missing_window_end():
+    plan = [dict(entry) for entry in MACRO_PLAN]
+    plan[8] = dict(plan[8], pulse=[0.5])
+    with pytest.raises(tdc.MeasureError, match="50 ps"):
+        macro.figures(*macro_record(plan))
 
 
 def test_macro_refuses_a_busy_last_period():
-    plan = PLAN[:-1]
+    plan = MACRO_PLAN[:-1]
     with pytest.raises(tdc.MeasureError):
-        macro.figures(synthetic.table(plan))
+        macro.figures(*macro_record(plan))
 
 
-def runs_file(tmp_path, lines):
-    path = tmp_path / "calibration.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
+def test_macro_refuses_a_record_without_ready():
+    table, edges = macro_record(MACRO_PLAN)
+    del edges["ready"]
+    with pytest.raises(tdc.MeasureError, match="ready"):
+        macro.figures(table, edges)
+    edges = synthetic.edges(MACRO_PLAN, ready_at=1.0)
+    with pytest.raises(tdc.MeasureError, match="READY"):
+        macro.figures(table, edges)
 
 
-def run_line(kind, lead, taps, vdd=1.8):
-    return " ".join([kind, str(lead)] + [str(vdd if k < taps else 0.0) for k in range(144)])
+# PD falls at 2 ns and READY rises 1.5 ns after the CLK rise at 45 ns. The first flop takes the
+# rise at 70 ns, the first window ends at 95 ns and its code is registered at 107.5 ns.
+WAKE_PLAN = [
+    {"mode": "toa", "strobed": False, "taps": 0},
+    {"mode": "toa", "strobed": False, "taps": 0},
+    {"mode": "toa", "strobed": False, "taps": 0, "pulse": [1.0]},
+    {"mode": "toa", "strobed": True, "taps": 33, "pulse": [1.0]},
+    {"mode": "cal1", "strobed": True, "taps": 28},
+    {"mode": "cal2", "strobed": True, "taps": 67},
+]
 
 
-def test_calibration_known_answer(tmp_path):
-    lines = ["vdd 1.8"]
-    for index in range(16):
-        lead = 50.0 + 130.0 * index
-        lines.append(run_line("toa", lead, int((lead + 400.0) // 40.0)))
-    lines += [run_line("cal1", 0, int((781.25 + 400.0) // 40.0)), run_line("cal2", 0, int((2343.75 + 400.0) // 40.0))]
-    result = calibration.figures(calibration.read_runs(runs_file(tmp_path, lines)))
-    assert result["bin_ps"] == pytest.approx(40.0, rel=0.01)
-    assert result["cal2_code"] - result["cal1_code"] == 39
-    assert result["error_codes"] < 0.5
-    assert abs(result["offset_error_ps"]) < 40.0
+def test_wakeup_known_answer():
+    table = synthetic.table(WAKE_PLAN, pd_release=2e-9, ready_delay=44.5e-9)
+    wake, ready, phase, error = wakeup.wake_ns(table)
+    assert wake == pytest.approx(105.5, abs=0.3)
+    assert ready == pytest.approx(44.5, abs=0.3)
+    assert phase == pytest.approx(1.5, abs=0.3)
+    assert error == pytest.approx(abs(1218.75 - 5 * 1562.5 / 39 - 1000.0) / (1562.5 / 39), abs=0.1)
 
 
-def test_calibration_refuses_garbled_and_missing_runs(tmp_path):
-    good = ["vdd 1.8", run_line("toa", 100, 10), run_line("toa", 500, 20), run_line("toa", 900, 30)]
+def test_wakeup_refuses_a_wrong_first_code():
+    plan = [dict(entry) for entry in WAKE_PLAN]
+    plan[3]["taps"] = 40
+    with pytest.raises(tdc.MeasureError, match="LSB from its edge time"):
+        wakeup.wake_ns(synthetic.table(plan, pd_release=2e-9, ready_delay=44.5e-9))
+
+
+def test_wakeup_refuses_a_phase_that_is_not_the_worst():
+    with pytest.raises(tdc.MeasureError, match="worst phase"):
+        wakeup.wake_ns(synthetic.table(WAKE_PLAN, pd_release=2e-9, ready_delay=47.0e-9))
+    with pytest.raises(tdc.MeasureError, match="worst phase"):
+        wakeup.wake_ns(synthetic.table(WAKE_PLAN, pd_release=2e-9, ready_delay=42.5e-9))
+
+
+def test_wakeup_refuses_a_first_code_without_calibration():
+    with pytest.raises(tdc.MeasureError, match="no calibration"):
+        wakeup.wake_ns(synthetic.table(WAKE_PLAN[:5], pd_release=2e-9, ready_delay=44.5e-9))
+    plan = [dict(entry) for entry in WAKE_PLAN]
+    plan[5]["strobed"] = False
     with pytest.raises(tdc.MeasureError):
-        calibration.figures(calibration.read_runs(runs_file(tmp_path, good)))
-    garbled = good + [run_line("cal1", 0, 20)[:-10], run_line("cal2", 0, 60)]
-    with pytest.raises(tdc.MeasureError):
-        calibration.read_runs(runs_file(tmp_path, garbled))
-    with pytest.raises(tdc.MeasureError):
-        calibration.read_runs(runs_file(tmp_path, ["toa 1 2"]))
-
-
-def test_wakeup_counts_to_the_first_matching_code():
-    plan = [
-        {"mode": "toa", "strobed": False, "taps": 0},
-        {"mode": "toa", "strobed": True, "taps": 45, "pulse": [1.0]},
-        {"mode": "cal1", "strobed": True, "taps": 29},
-        {"mode": "cal2", "strobed": True, "taps": 68},
-        {"mode": "toa", "strobed": True, "taps": 51, "pulse": [1.0]},
-        {"mode": "cal1", "strobed": True, "taps": 29},
-        {"mode": "cal2", "strobed": True, "taps": 68},
-        {"mode": "toa", "strobed": True, "taps": 50, "pulse": [1.0]},
-    ]
-    table = synthetic.table(plan, pd_release=2e-9, ready_delay=10e-9)
-    wake, ready = wakeup.wake_ns(table)
-    assert ready == pytest.approx(10.0, abs=0.3)
-    assert wake == pytest.approx(20.0 + 4 * 25.0 + 12.5 - 2.0, abs=0.3)
+        wakeup.wake_ns(synthetic.table(plan, pd_release=2e-9, ready_delay=44.5e-9))

@@ -24,6 +24,32 @@ Figures name the bench and corner that showed them.
 - **Q read too early.** At 0.4 ns after the strobe Q had not settled in the slice bench. Q is now
   read after the strobe has fallen, which also checks that the latch holds through its reset.
 
+- **Longer PMOS against leakage broke the parity balance.** Moving the PMOS that are off at
+  rest (CLKD inverter, PMOS tail, cross-coupling and set-reset pull-ups) from L = 0.15 to
+  0.18 um raised the parity skew at ss, 1.62 V, 27 and 85 C from -0.05 and -0.12 to 0.22 and
+  0.23 bin (slice bench, schematic). With only the cross-coupling and set-reset pull-ups moved
+  it was 0.19 to 0.25 bin at slow. We kept L = 0.15 um, and the idle power at each corner is
+  stated instead.
+
+## TOA slice layout
+
+- **First drawing loaded taps and samplers far too much.** NMOS on the left and PMOS on the
+  right, with one met1 track a net across a 55 um row, put about 10 fF on each tap (97.7 ps at
+  tt against 42.2 on the schematic) and 14 to 16 fF on OUTN and OUTP, with 6.6 fF between
+  them, so the samplers did not decide within the bench's strobe. The slice is now drawn in
+  rows of gate-sharing NMOS and PMOS columns with a short channel between them, tap strips in
+  the device halves and met3 tap columns.
+- **Drawn taps too slow with the first-cut inverters.** Even compact, a tap reaches four
+  device halves across two rows and carries about 6.5 fF of wiring, against the 1.5 fF
+  estimate, so the taps took 72 ps at tt. The tap inverters are now 1.68/2.52 um, for 53 ps
+  at tt and 76 to 80 ps at slow (slice bench, extracted).
+- **Bench timing assumed the schematic sampler.** The drawn sampler decides about 140 ps later
+  than the schematic one, so at slow Q had not latched when the slice bench read it. The
+  bench's strobe is now 1 ns wide, as the shaper gives, and Q is read after it.
+- **Parity skew of the drawn sampler.** The extracted slice first showed -0.57 to -0.86 bin of
+  parity skew, against under 0.1 on the schematic, because the drawn CLKB and CLKD wiring
+  delayed the NMOS integrator that decides the even samplers.
+
 ## Edge shaper
 
 - **Transmission-gate enable latch missed a hit at lead 0.05 ns.** Its feedback switched on
@@ -62,17 +88,49 @@ Figures name the bench and corner that showed them.
   The bleed is now 3 um wide. CLAMP rising together with PD made a 0.5 mA spike through the
   bleed and the header, so CLAMP now waits for the last header stage to turn off.
 
+- **In-rush of 12.9 mA at fast.** Stage 1 was sized for READY within 20 ns at slow, and its
+  current grew 2.6 times from slow to fast (header bench). Stage 1 is now a current mirror from
+  a long-NMOS reference, so VDDV charges at a near-constant current, with a kick that takes its
+  gate to about VDD/2 at release. A detector near VDD enables stage 2 and gives READY. The
+  in-rush is 1.96 to 4.61 mA from slow to ff, 1.98 V, -20 C (header bench).
+- **Mirror in triode.** A 1:46 mirror from a 4 um reference left stage 1's gate at 0.32 V at
+  fast, and the in-rush was 7.9 mA. The mirror is now 1:11.5, with the reference sized for
+  about 4.6 mA at ff, 1.98 V, -20 C.
+- **No current that tracks the corners.** No NMOS or PMOS current spreads less than about 2.3
+  to 1 between ss, 1.62 V and ff, 1.98 V, so a stage 1 that stays under 5 mA at the fastest
+  corner gives about 2 mA at slow. READY at slow grew from 16 to 26.6 ns in the whole circuit,
+  and the wake-up row keeps 12 ns of margin.
+- **Start kick overshoot.** A 2 um kick stack that let go at 0.4 VDD overshot to 8.8 mA at ff,
+  -20 C. A 0.5 um stack that lets go at VDD/2 does not.
+- **Stage 2 turn-on bump.** A 2 ns gate ramp on stage 2 drew 4.9 mA at ff, -20 C. It now ramps
+  over 5 ns.
+- **Less decoupling for a faster wake-up.** Cutting VDDV decoupling to 20.5 pF raised the droop
+  at a strobe to 84 mV at slow (whole circuit), so it stays at 30 pF.
+
 ## Run control
 
 - **Tie cell pin left open.** Yosys' hilomap left the LO pin of conb_1 unconnected in the SPICE
   netlist. The netlister now ties constant inputs to the rails, and no tie cell is used.
 
-## Calibration at slow
+## Calibration
 
-- **First attempt misses by 0.011 code.** At ss, 1.62 V, -20 C the swept bin is 62.47 ps, so the
-  strobe spacing of 1562.5 ps is 25.01 bins, and CAL2 - CAL1 read 24 (calibration bench,
-  `signoff sim` at slow). The difference of two quantised codes lands one short when the true
-  ratio sits just above an integer. The row stays pending with this figure.
+- **First attempt at slow misses by 0.011 code.** At ss, 1.62 V, -20 C the swept bin was
+  62.47 ps, so the strobe spacing of 1562.5 ps was 25.01 bins, and CAL2 - CAL1 read 24
+  (calibration bench, first cut). The difference of two quantised codes lands one short when
+  the true ratio sits just above an integer, so any systematic error decides the row at some
+  strobe phases.
+- **The swept bin was a least-squares fit of 16 integer codes on a 130 ps grid.** Its error
+  was about 1% (63.57 ps from a finer sweep at slow against 62.47). The calibration bench now
+  bisects, at each end of the window, the lead at which one sampler flips, and takes the bin
+  from the two boundaries. The bracket is under 3 ps at each end, so the bin is known to
+  about 0.1%.
+- **Systematic error of the first cut.** The phase sweep (cal_phase bench with the bisected
+  bin, tt) put CAL1 at 35.954 and CAL2 at 72.420 codes, 0.35 code short of 1562.5 ps over the
+  bin, so about a third of the strobe phases would have failed the row at tt.
+- **TOA strobe moved with the hit.** In the calibration records the TOA strobe of a hit at a
+  lead of 0.10 ns left 6 to 13 ps later than that of a hit at 1.95 ns (tt, shaper with the
+  mode-set release). The late end of the window is then read with a late strobe, which bends
+  the transfer curve there. The bench prints the spread (toa_strobe_spread_ps).
 
 ## Benches
 
@@ -104,3 +162,16 @@ Figures name the bench and corner that showed them.
 - **ngspice control parsing.** `>` and `<` in a condition can be read as redirection, so the
   benches use `gt` and `lt`. `$name.txt` takes `name.txt` as the variable, so file names use
   `{$name}`.
+- **Operating points of the whole line.** Direct Newton iteration never converges on the
+  operating point of the shaper and line: 400 iterations fail before gmin stepping finds it in
+  about 250 more. The calibration benches skip the direct iteration (`option noopiter`), which
+  halves the operating point (tt, 13 s against 6 s). An `.ic` on the 144 latch outputs made it
+  far worse (more than 6 CPU minutes in gmin stepping), so the calibration benches set none and
+  check instead that every run took a full strobe. The whole-macro benches skip the operating
+  point altogether and start from power-down (`uic`), with VDDV and the latches at 0 V and the
+  header's VDD-side nodes at their power-down levels.
+- **Device bypass.** ngspice's bypass of devices whose terminal voltages have not moved cut the
+  slice bench from 159 to 136 CPU seconds at tt and moved its bins by at most 0.008 ps, so
+  every simulation now runs with `bypass=1`.
+- **Runs killed for memory, again.** Five whole-line runs at once on 23 GB made the kernel kill
+  two of them. Parallel runs stay limited by memory, at most four whole-line runs.
