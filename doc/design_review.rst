@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed. Both rounds worked cases through the
-plan by hand and ran no simulation. The findings below are kept in our own words, each with the
+The plan was reviewed twice before any circuit existed, and the first cut once after it was
+built. The first two rounds worked cases through the plan by hand and ran no simulation. The findings below are kept in our own words, each with the
 fix that the plan took and the bench or test that covers it. A cover marked *not built yet*
 names a bench or block that does not exist yet; its case is then listed in signoff/pending.
 
@@ -49,8 +49,8 @@ First round
        late on every other tap.
      - Complementary-input samplers, in strong inversion at both levels. Parity skew budget
        0.1 bin.
-     - slice bench (parity_skew_lsb); sampler_offset bench at the worse parity. The model_dnl
-       bench is not built yet.
+     - parity bench on the extracted slice, row parity_skew; sampler_offset bench at the worse
+       parity. The model_dnl bench is not built yet.
    * - R5
      - high
      - Every register clocked at 40 MHz costs about 1.6 uW, so an ungated run control and an
@@ -72,8 +72,8 @@ First round
        a hit at its balance point.
      - The latch closes on the selected strobe edge delayed by d1, and the strobe leaves at
        d1 + d2 with d2 of at least 10 latch time constants.
-     - shaper bench (hit at lead 0.05 ns). A fine step of hits through the window end is not
-       built yet.
+     - shaper bench (hit at lead 0.05 ns); enable_latch bench (hit bisected to the latch's
+       balance point, then stepped by 1 ps), rows enable_runts and enable_settling
    * - R8
      - medium
      - THERM[127] alone flagged overflow, so an early hit gave a VALID word clamped to the
@@ -148,3 +148,120 @@ Second round
      - Project rows for the least tap delay (bin_floor) and for one CAL1, CAL2 pair at ff,
        1.98 V, -20 C (calibration_cold). The encoder's upper check moves to 85 codes.
      - slice and calibration benches; the encoder check is not built yet
+
+Third round
+-----------
+
+The third round was held on the first cut as built: its netlists, benches, figures and some
+waveforms, with some benches rerun. Each finding is covered by a bench that CI runs, or by a
+make target whose results are written down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - CAL2 - CAL1 is an integer, so the calibration row holds only while the systematic part
+       of its error is near zero. At slow it read 24 against 25.01, and the swept bin came
+       from a least-squares fit of 16 integer codes on a 130 ps grid.
+     - The bin now comes from bisecting, at each end of the window, the lead at which one
+       sampler flips. A phase sweep that delays both CALCLK falls measures e directly. With
+       the strobe legs matched by construction (V5) e was 0.017 code at tt, against -0.35 on
+       the first cut (schematic slice). The sweep on the drawn slice and at the other corners
+       is open.
+     - calibration bench (bisected bin, error_codes at every corner); `make calibration-phase`
+       (fractional CAL1 and CAL2 positions, systematic error in codes), results in
+       doc/calibration_phase.md
+   * - V2
+     - high
+     - The enable latch's time constant at ss, 1.62 V, -20 C was about 186 ps, so d2 was two
+       time constants, not ten, and a hit at the latch's balance point could get a late or
+       partial strobe.
+     - Threshold filters behind the set-reset latch pass the enable only once one side
+       leads by a threshold, which removed runts in every run made. Four faster latches were
+       tried and dropped. d2 is still 2.0 time constants at slow (tau 195 ps), and a hit at
+       the balance point can get a strobe up to 876 ps late. Open.
+     - enable_latch bench at slow (hit bisected to the balance point, then stepped by 1 ps)
+   * - V3
+     - high
+     - In-rush at wake-up was 12.9 mA at fast, and a chip's pixels leave power-down together.
+     - Stage 1 is a current mirror from a long-NMOS reference with a start kick, and a
+       detector near VDD enables the larger stages and gives READY. In-rush is 1.96 to 4.61 mA
+       from slow to ff, 1.98 V, -20 C.
+     - header bench, row inrush (at most 5 mA at every corner); planted fault with stage 1
+       ten times wider
+   * - V4
+     - high
+     - The sign-off took about 150 CPU minutes, two to three times its budget.
+     - The macro bench has 12 periods instead of 16 and starts from power-down with no
+       operating point, the wake-up bench runs one phase, the calibration bench bisects in 14
+       short transients, a CAL-pair bench serves the cold row, the slice bench's bin takes one
+       transient and the parity search has a bench of its own, and every simulation runs with
+       device bypass. The whole sign-off still costs more than its budget (README). Open.
+     - CPU minutes of every bench in the README, from the sign-off's own logs
+   * - V5
+     - medium
+     - The TOA strobe's CLK leg and the CAL strobes' CALCLK leg matched only at tt.
+     - The CLK leg is a copy of the CALCLK leg's input gate with a dummy load, and the
+       launch-clock and merge gates give each input one outer and one inner NMOS. The legs
+       differ by 2.3 to 3.5 ps at tt, slow and fast, 22 ps at ss, 1.62 V, 85 C (under half of
+       its 76 ps bin), and by a sigma of 8.1 ps under mismatch at tt.
+     - shaper bench (leg_mismatch_ps); calibration bench (offset_error_ps)
+   * - V6
+     - medium
+     - Sampler parity skew at sf and fs had never been run.
+     - On the drawn slice the parity skew was first -0.57 to -0.86 bin at every corner, from
+       the drawn wiring of the sampler's clock phases. A fourth clock phase now starts the
+       PMOS tail, and the NMOS tail is at L = 0.18 um. The skew is within 0.1 bin at tt and
+       fast at 27 C, 0.154 at tt, -20 C, 0.168 at slow (-20 C), and -0.272 at fs, 85 C. Open,
+       as the project row parity_skew.
+     - `make crossings` (slice bench at sf and fs, -20 and 85 C), doc/crossings.md
+   * - V7
+     - low
+     - The macro's operating point converged only through the transient fallback, leaving
+       the sampler latches where it landed.
+     - The whole-circuit benches start from power-down with no operating point (uic),
+       with the latches cleared and the header's VDD-side nodes at their power-down levels. The
+       calibration benches check that every run took a full strobe and that only the code's
+       edge may still be resolving when read.
+     - macro, wakeup and powerdown benches
+   * - V8
+     - high
+     - CALCLK's second rise ended the CAL1 strobe after 443 ps at slow.
+     - The strobe gate holds itself until the line reset clears the enable, so no CALCLK
+       edge ends a strobe. The narrowest strobe is 1.16 ns (TOA, ff, 1.98 V, -20 C).
+     - shaper bench, row strobe_width (at least 1 ns in every mode)
+   * - V9
+     - high
+     - The line reset's release raced the mode change, so a PULSE held across CAL2 to TOA
+       launched the line at ff, 1.98 V, -20 C.
+     - Run control latches, while CLK is high, the mode it is about to take and gives
+       MODE_SET once both mode flops hold it. The shaper keeps the line reset until MODE_SET is
+       high. No intermediate state of the CAL1-to-CAL2 change matches the target.
+     - shaper bench with the mode pins early and late, row false_launch; macro bench with a
+       PULSE held across CAL2 to TOA and one just after the CLK fall that ends a hit period
+   * - V10
+     - medium
+     - The second-rise flop's hold margin against LAUNCH was 26 ps at ff, 1.98 V, -20 C.
+     - The flop's input comes through two inverters with 0.6 um channels, so the margin
+       is at least 165 ps (ff, 1.98 V, -20 C) and 229 ps under mismatch at tt.
+     - shaper bench, row second_margin (at least 100 ps)
+   * - V11
+     - medium
+     - No row held the absolute TOA, since the function rows take differences of two hits.
+     - Project row toa_absolute on macro.toa_error_lsb, at most 1.5 LSB at every corner,
+       with hits at leads of 2.0 and 0.05 ns.
+     - macro bench
+   * - V12
+     - low
+     - Idle power at ff, 1.98 V, 85 C was 88 uW, mostly leakage of the samplers' PMOS.
+     - L = 0.18 um on the sampler PMOS that are off at rest raised the parity skew to 0.22
+       to 0.25 bin at slow, so they stay at 0.15 um. The idle power at each corner is in the
+       README.
+     - macro bench (idle_uw at every corner, in the README)

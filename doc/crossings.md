@@ -1,0 +1,58 @@
+# Crossings
+
+The sign-off runs every row at tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V,
+85 C). Slow is already the slow and cold crossing. Outside CI, `make crossings` runs each
+block's shortest bench once at the other crossings of the ranges, with five fixed-seed mismatch
+samples beside the nominal run. The figures below are the nominal ones unless the row says
+otherwise.
+
+| crossing | process, supply, temperature |
+|---|---|
+| fast, hot, low supply | ff, 1.62 V, 85 C |
+| fast, cold, high supply | ff, 1.98 V, -20 C (the fastest taps) |
+| skewed processes | sf and fs, 1.8 V, -20 and 85 C |
+
+The macro has no kit resistor or capacitor. Passives against transistors therefore apply only
+to the extracted wiring of the drawn slice, and `scripts/crossings.sh` defines ff with high
+wiring capacitance and ss with low wiring capacitance for it. Those two were not run.
+
+## Results
+
+| bench (figure) | ff, 1.62 V, 85 C | ff, 1.98 V, -20 C | limit or budget |
+|---|---|---|---|
+| parity (bin, extracted) | 54.5 ps | 40.1 ps | 100 ps, at least 19 ps |
+| parity (parity skew, extracted) | -0.019 bin | 0.068 bin | 0.1 bin (project row) |
+| parity (parity skew, sigma of 5 mismatch samples) | 0.21 bin | 0.18 bin | |
+| sampler_offset (sigma of 5 samples) | 0.107 bin | 0.080 bin | 0.3 bin |
+| shaper (narrowest strobe) | 1.95 ns | 1.16 ns | 1 ns |
+| shaper (second-rise flop margin) | 267 ps | 165 ps | 100 ps |
+| shaper (launches without a hit) | 0 | 0 | 0 |
+| shaper (leg mismatch) | 4.1 ps | -3.5 ps | half a bin |
+| header (in-rush) | 1.82 mA | 4.67 mA | 5 mA |
+| header (READY after PD falls) | 39.2 ns | 17.8 ns | 20 ns budget |
+| header (power-down current) | 0.23 uA | 0.001 uA | 5 uA |
+| enable_latch (runts) | 0 | 0 | 0 |
+| enable_latch (d2 in latch time constants) | 8.2 | 8.1 | 10 |
+| enable_latch (latest full strobe past its normal time) | 128 ps | 111 ps | |
+
+The parity skew of the extracted slice at the skewed processes came from the parity search on
+the slice (parity bench, nominal):
+
+| process | -20 C | 85 C |
+|---|---|---|
+| sf | 0.157 bin | 0.077 bin |
+| fs | -0.031 bin | -0.272 bin |
+
+## What missed and what was not run
+
+- The parity skew misses its 0.1 bin at sf, -20 C and at fs, 85 C, as it does at slow. It
+  stands in signoff/pending with the row parity_skew.
+- The enable latch's d2 is about eight time constants at both ff crossings and two at slow,
+  against ten. It stands in signoff/pending with the row enable_settling.
+- READY comes 39.2 ns after PD at ff, 1.62 V, 85 C, over the plan's 20 ns budget, because the
+  header's reference current falls when hot. The wake-up row is set at slow and holds there.
+- In some mismatch samples at the ff crossings the enable_latch bench found no balance point
+  and printed no figure for that sample.
+- Not run at the crossings: sampler_offset, shaper, header and enable_latch at sf and fs; the
+  wiring crossings; and the whole-circuit benches. The calibration at the ff crossings belongs
+  to `make calibration-phase`, which was not run there either.
