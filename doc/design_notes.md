@@ -50,6 +50,18 @@ Figures name the bench and corner that showed them.
   parity skew, against under 0.1 on the schematic, because the drawn CLKB and CLKD wiring
   delayed the NMOS integrator that decides the even samplers.
 
+- **Parity skew of the drawn sampler, first fixes.** The drawn FP and FN nodes carry about
+  4 fF of wiring each, which slows the NMOS integrator, so the even samplers decided 36 ps late
+  at tt. Driving the NMOS tail straight from CLK balanced the parities but doubled the offset
+  sigma (0.07 to 0.16 bin at tt), because the tail then turns on while FP and FN are still
+  precharging, and longer precharge devices did not help. The NMOS tail stays on CLKD, a fourth
+  clock phase (CLKE) now starts the PMOS tail one inverter later, and the NMOS tail is at
+  L = 0.18 um. The skew still falls by 0.1 to 0.3 bin from -20 to 85 C (parity bench,
+  extracted), so slow at -20 C misses at 0.168 bin.
+- **Power of the drawn slice.** The doubled taps and the fourth clock phase raised the energy
+  of a hit with its two calibrations from 78 to 189 pJ at tt, and the power at 400 k hits/s to
+  89.4 uW against 60 (macro bench). This is open.
+
 ## Edge shaper
 
 - **Transmission-gate enable latch missed a hit at lead 0.05 ns.** Its feedback switched on
@@ -72,6 +84,28 @@ Figures name the bench and corner that showed them.
   constants there, not the ten of the plan. A hit within about 0.1 ps of the balance point
   (16 ps after T) gets a strobe at least 50 ps late. It was full-swing in every run that we
   made. This is still open.
+
+- **CAL1 strobe cut short.** The strobe gate followed the strobe source's level, which
+  CALCLK's second rise ended 0.78 ns after strobe 1, so the CAL1 strobe was 443 ps wide at slow.
+  The gate now holds itself until the line reset clears the enable.
+- **Line reset released before the mode change.** The release was a fixed delay after the CLK
+  fall, and a PULSE held across CAL2 to TOA launched the line at ff, 1.98 V, -20 C. The reset is
+  now held until MODE_SET from run control shows the new mode.
+- **Second-rise flop hold margin.** The flop's master closed one stage after the launch clock
+  while LAUNCH rose two stages after it, 26 ps of margin at ff, 1.98 V, -20 C. Two long-channel
+  inverters on its input give at least 165 ps.
+- **Launch legs 6 ps apart at tt.** The CALCLK leg drove the inner NMOS of the launch-clock
+  NAND's stack. Each input now has one outer and one inner NMOS.
+- **Three-stage CLK leg, dropped.** Its extra stage, compensated by load on pulse_gate, read
+  +14.8 ps at slow and -7 ps at ff, 1.98 V, -20 C, and added 41 fJ of idle energy. The CLK leg
+  is now a copy of the CALCLK leg's input gate with a dummy load (2.3 to 3.5 ps at the corners,
+  22 ps at ss, 1.62 V, 85 C).
+- **Faster enable latches, dropped.** Cross-coupled inverters with a direct set (tau 228 ps at
+  slow, runts), a clocked comparator of launched against ARM (stalls on moving inputs), one
+  against a fixed reference (tau 172 ps, 50 fJ more idle energy, enable after strobe_timed) and
+  the same with a weak tail (tau 176 ps, one runt). At ss, 1.62 V, -20 C every balance point
+  found sits near threshold. Threshold filters behind the set-reset latch removed the runts,
+  but d2 is still two time constants there.
 
 ## Power header
 
@@ -127,6 +161,19 @@ Figures name the bench and corner that showed them.
 - **Systematic error of the first cut.** The phase sweep (cal_phase bench with the bisected
   bin, tt) put CAL1 at 35.954 and CAL2 at 72.420 codes, 0.35 code short of 1562.5 ps over the
   bin, so about a third of the strobe phases would have failed the row at tt.
+- **Codes read before the drawn samplers had settled.** At slow the TOA strobe crosses half
+  supply 1.33 ns after T, and the drawn samplers take most of a nanosecond more, so a read at
+  T + 1.8 ns returned the latches' operating-point states (139 taps passed at every lead). The
+  calibration benches now read at T + 3 ns.
+- **Late search too narrow at slow.** The sampler that the late opening run leaves unpassed
+  flipped more than 1.1 bins later at slow, since parity skew stretches alternate bins and the
+  TOA strobe of a late hit leaves about 20 ps late there. The search now starts from 1.6 bins.
+- **No operating point at ff, 1.98 V, -20 C.** Gmin and source stepping both failed on the
+  shaper and line there, with or without the direct iteration, and ngspice fell back to a
+  transient operating point that had not finished after 12 minutes. The CAL-pair bench now
+  starts from rest with no operating point (uic): the line in its rest pattern, the latches
+  cleared, every other node at 0 V and the shaper held in reset for 0.25 ns. It reads 39 codes
+  there in 3.6 CPU minutes.
 - **TOA strobe moved with the hit.** In the calibration records the TOA strobe of a hit at a
   lead of 0.10 ns left 6 to 13 ps later than that of a hit at 1.95 ns (tt, shaper with the
   mode-set release). The late end of the window is then read with a late strobe, which bends
@@ -134,6 +181,10 @@ Figures name the bench and corner that showed them.
 
 ## Benches
 
+- **Wake-up phase moved.** With the drawn slice, READY came 31.3 ns after PD, 6.1 ns after a
+  CLK rise, outside the worst phase that the wakeup bench checks, and the bench refused the
+  run. Its CLK now starts 4.6 ns later, which puts READY 1.7 ns after a CLK rise, and the
+  wake-up is 92.3 ns at slow.
 - **Netlist expansion dominates short runs.** One shaper-and-line transient of 6.5 ns took about
   160 s at tt. Of that, 38 s was subcircuit and parameter expansion, 12 s parsing and 55 s the
   operating point (about 1,800 iterations with failed dynamic gmin stepping). The calibration
