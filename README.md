@@ -37,7 +37,7 @@ finished. The whole `signoff run` of CI repeats them.
 | bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 53.2 / 53.2 / 53.4 ps | 80.2 / 78.1 / 76.2 ps | 40.1 / 40.4 / 40.9 ps | extracted |
 | bin_floor (project row) | at least 19 ps | 53.2 ps | 76.2 ps | 40.1 ps | extracted |
 | sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.079 | 0.095 | 0.068 | schematic |
-| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | expected to miss (see below) | about 0.2 | 0.88 | extracted |
+| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | 0.47 | 0.88 | extracted |
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 39 codes | extracted |
 | function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.08 | 0.84 | not run before CI | extracted |
 | toa_absolute: TOA_PS against the edge time, worst of three hits (project row) | at most 1.5 LSB | 0.56 | 0.67 | not run before CI | extracted |
@@ -53,19 +53,20 @@ finished. The whole `signoff run` of CI repeats them.
 | d2 in enable-latch time constants (project row) | at least 10 | | 2.0, missed | | schematic |
 | DNL, INL (model); model agreement; logic bench, reset, slack, routing | | not built | | | |
 
-The calibration at tt is expected to miss because the macro bench at tt read CAL2 - CAL1 = 28
-for two of its three hits, against 1562.5 ps over the 53.2 ps bin, which is 29.4. At slow the
-figure comes from the records of a calibration run whose late-end search was one bin too narrow
-(the search is now 1.6 bins wide). The phase sweep of doc/calibration_phase.md measured the
-systematic error at tt on two earlier designs only.
+The calibration figures at tt and slow come from the calibration runs of the CI sign-off on
+the commit before this README's last edit (bins 53.93 and 80.27 ps, CAL2 - CAL1 of 29 and 19).
+With a systematic error near zero the row holds at most strobe phases, but at fast the figure is
+0.88 code, so the phase sweep on the drawn slice (doc/calibration_phase.md) is still needed to
+know its margin. The TOA strobe of a hit at the late end of the window leaves 13 ps (tt) to
+21 ps (slow) later than that of an early hit, which bends the transfer curve there.
 
 Other figures of the same runs:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | macro bench: idle power / energy of a hit and its two calibrations | 13.9 uW / 189 pJ | 17.3 uW / 150 pJ | |
-| calibration bench: bisected bin | | | 41.25 ps |
-| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | | 1562.6 ps / 20 ps | 1562.6 ps / 1.6 ps |
+| calibration bench: bisected bin | 53.93 ps | 80.27 ps | 41.25 ps |
+| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1563.3 ps / 13 ps | 1562.8 ps / 21 ps | 1562.6 ps / 1.6 ps |
 | wakeup bench: READY after PD falls / VDDV droop at a strobe | | 31.5 ns / 120 mV | |
 | shaper bench: strobe offset / idle energy a period | 563 ps / 116 fJ | 882 ps / 89 fJ | 415 ps / 219 fJ |
 | shaper bench: CLK and CALCLK leg mismatch | 3.3 ps | 2.3 ps | 3.5 ps |

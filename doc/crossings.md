@@ -35,6 +35,19 @@ wiring capacitance and ss with low wiring capacitance for it. Those two were not
 | enable_latch (d2 in latch time constants) | 8.2 | 8.1 | 10 |
 | enable_latch (latest full strobe past its normal time) | 128 ps | 111 ps | |
 
+At the skewed processes the same target ran until it was stopped for the sign-off. What it
+finished:
+
+| bench (figure) | sf, -20 C | sf, 85 C | fs, -20 C | limit or budget |
+|---|---|---|---|---|
+| sampler_offset (sigma of 5 samples) | 0.085 bin | 0.088 bin | 0.106 bin | 0.3 bin |
+| shaper (narrowest strobe) | 1.79 ns | 1.78 ns | 1.88 ns | 1 ns |
+| shaper (second-rise flop margin) | 233 ps | 251 ps | 224 ps | 100 ps |
+| shaper (launches without a hit) | 0 | 0 | 0 | 0 |
+| header (in-rush) | 3.21 mA | not finished | 3.17 mA | 5 mA |
+| enable_latch (runts) | 0 | not finished | not finished | 0 |
+| enable_latch (d2 in latch time constants) | 6.2 | not finished | not finished | 10 |
+
 The parity skew of the extracted slice at the skewed processes came from the parity search on
 the slice (parity bench, nominal):
 
@@ -53,6 +66,6 @@ the slice (parity bench, nominal):
   header's reference current falls when hot. The wake-up row is set at slow and holds there.
 - In some mismatch samples at the ff crossings the enable_latch bench found no balance point
   and printed no figure for that sample.
-- Not run at the crossings: sampler_offset, shaper, header and enable_latch at sf and fs; the
-  wiring crossings; and the whole-circuit benches. The calibration at the ff crossings belongs
-  to `make calibration-phase`, which was not run there either.
+- Not run at the crossings: every bench but the parity search at fs, 85 C, the runs marked not
+  finished above, the wiring crossings and the whole-circuit benches. The calibration at the ff
+  crossings belongs to `make calibration-phase`, which was not run there either.
