@@ -170,7 +170,7 @@ make target whose results are written down.
      - CAL2 - CAL1 is an integer, so the calibration row holds only while the systematic part
        of its error is near zero. At slow it read 24 against 25.01, and the swept bin came
        from a least-squares fit of 16 integer codes on a 130 ps grid.
-     - The bin now comes from bisecting, at each end of the window, the lead at which one
+     - The bin now comes from bisecting, at each end of the window, the hit lead at which one
        sampler flips. A phase sweep that delays both CALCLK falls measures e directly. With
        the strobe legs matched by construction (V5) e was 0.017 code at tt, against -0.35 on
        the first cut (schematic slice). The sweep on the drawn slice and at the other corners

@@ -8,7 +8,7 @@ directly, outside CI, with `make calibration-phase`.
 ## Method
 
 - The calibration bench gives the bin from the swept edge. At each end of the window it
-  bisects the lead at which one sampler flips, and the bin is the distance between the two
+  bisects the hit lead at which one sampler flips, and the bin is the distance between the two
   boundaries over the number of samplers between them.
 - The cal_phase bench runs CAL1 and CAL2 with both CALCLK falls (and the second pulse) delayed
   by a shift, while the first rise that launches the line stays put. Seven halvings of 100 ps

@@ -155,7 +155,7 @@ Figures name the bench and corner that showed them.
   strobe phases.
 - **The swept bin was a least-squares fit of 16 integer codes on a 130 ps grid.** Its error
   was about 1% (63.57 ps from a finer sweep at slow against 62.47). The calibration bench now
-  bisects, at each end of the window, the lead at which one sampler flips, and takes the bin
+  bisects, at each end of the window, the hit lead at which one sampler flips, and takes the bin
   from the two boundaries. The bracket is under 3 ps at each end, so the bin is known to
   about 0.1%.
 - **Systematic error of the first cut.** The phase sweep (cal_phase bench with the bisected
