@@ -30,7 +30,9 @@ Every figure below is from ngspice. "extracted" means that the figure's bench he
 slice's extraction (capacitance only), "schematic" that every block in it was simulated from its
 schematic with junction areas and estimated wire loads. The runs are `signoff sim
 signoff/hipstrobe.toml BENCH --corner C` on the blocks of this commit, made while it was
-finished. The whole `signoff run` of CI repeats them.
+finished. The whole `signoff run` of `.ci/run` on a clean clone (commit "Pending rows from the
+runs on the drawn slice") repeated them with the same figures, and gave the fast macro, the
+power-down current and the enable latch's d2 of this table.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -39,18 +41,18 @@ finished. The whole `signoff run` of CI repeats them.
 | sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.079 | 0.095 | 0.068 | schematic |
 | calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | 0.47 | 0.88 | extracted |
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 39 codes | extracted |
-| function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.08 | 0.84 | not run before CI | extracted |
-| toa_absolute: TOA_PS against the edge time, worst of three hits (project row) | at most 1.5 LSB | 0.56 | 0.67 | not run before CI | extracted |
+| function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.08 | 0.84 | 0.32 | extracted |
+| toa_absolute: TOA_PS against the edge time, worst of three hits (project row) | at most 1.5 LSB | 0.56 | 0.67 | 0.70 | extracted |
 | average power at 400 k hits/s | at most 60 uW | 89.4 uW, missed | | | extracted |
 | wake-up to the first registered valid code | at most 100 ns | | 92.3 ns | | extracted |
-| power-down supply current | at most 5 uA | | | CI | extracted |
+| power-down supply current | at most 5 uA | | | 0.009 uA | extracted |
 | inrush at wake-up (project row) | at most 5 mA | 2.71 mA | 1.96 mA | 3.48 mA | schematic |
 | narrowest strobe (project row) | at least 1 ns | 1.83 ns | 3.11 ns | 1.25 ns | schematic |
 | second-rise flop margin (project row) | at least 100 ps | 240 ps | 352 ps | 188 ps | schematic |
 | launches without a hit (project row) | 0 | 0 | 0 | 0 | schematic |
 | parity skew of the sampler thresholds (project row) | within 0.1 bin | 0.069 | 0.168, missed | -0.059 | extracted |
 | runts at the enable latch's balance point (project row) | 0 | | 0 | | schematic |
-| d2 in enable-latch time constants (project row) | at least 10 | | 2.0, missed | | schematic |
+| d2 in enable-latch time constants (project row) | at least 10 | | 2.3, missed | | schematic |
 | DNL, INL (model); model agreement; logic bench, reset, slack, routing | | not built | | | |
 
 The calibration figures at tt and slow come from the calibration runs of the CI sign-off on
@@ -64,7 +66,7 @@ Other figures of the same runs:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| macro bench: idle power / energy of a hit and its two calibrations | 13.9 uW / 189 pJ | 17.3 uW / 150 pJ | |
+| macro bench: idle power / energy of a hit and its two calibrations | 13.9 uW / 189 pJ | 17.3 uW / 150 pJ | 106.7 uW / 235 pJ |
 | calibration bench: bisected bin | 53.93 ps | 80.27 ps | 41.25 ps |
 | calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1563.3 ps / 13 ps | 1562.8 ps / 21 ps | 1562.6 ps / 1.6 ps |
 | wakeup bench: READY after PD falls / VDDV droop at a strobe | | 31.5 ns / 120 mV | |
@@ -73,7 +75,8 @@ Other figures of the same runs:
 | enable_latch bench: latch time constant / latest full strobe | 33 ps / 140 ps | 195 ps / 876 ps | 23 ps / 149 ps |
 | drawn slice: size / devices | 33.3 x 68.8 um, 292 transistors | | |
 
-The encoder's energy is not in the power figure yet, since the encoder is not built.
+The encoder's energy is not in the power figure yet, since the encoder is not built. At fast the
+idle power is 107 uW, most of it leakage of the transistors on VDDV at 85 C. No row limits it.
 
 ## Budgets of the plan that are missed
 
@@ -112,9 +115,10 @@ of one run on this machine.
 | powerdown | whole circuit in power-down | 1 | 1.5 min (before the slice was drawn) | 4.4 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift | outside CI | about 16 min | 5.9 GB |
 
-The shaper, header and enable_latch figures are from the runs that sized those blocks. The whole
-sign-off comes to about 150 CPU minutes, and with three whole-line runs at a time it takes about
-an hour of wall time on this machine.
+The shaper, header and enable_latch figures are from the runs that sized those blocks. In the
+clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 149 CPU minutes and
+51 minutes of wall time with three runs at a time, peak 6.1 GB a run, and `signoff run
+signoff/slice.toml` 2.6 CPU minutes and 1 minute of wall time, peak 1.0 GB (GNU time).
 ## Blocks
 
 | block | file | made of | contents |
