@@ -5,7 +5,8 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/calibration_phase
 corners=${CORNERS:-tt slow fast fast_hot_low fast_cold_high}
-CORNERS=$corners scripts/crossings.sh "$out" calibration cal_phase
+# No mismatch samples: the phase sweep wants the nominal line, and each sample is a whole-line run.
+SAMPLES=0 CORNERS=$corners scripts/crossings.sh "$out" calibration cal_phase
 
 status=0
 for corner in $corners; do
