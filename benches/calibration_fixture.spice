@@ -24,8 +24,8 @@ VMODESET mode_set_s 0 {vdd}
 RMODESET mode_set_s mode_set 500
 
 * SHAPER AND LINE
-XSHP pulse clk calclk cal1 cal2 mode_set rstn launch strobe strobed vddv 0 edge_shaper
-XLINE launch strobe
+XSHP pulse clk calclk cal1 cal2 mode_set rstn launch strobe lrst strobed vddv 0 edge_shaper
+XLINE launch strobe lrst
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47

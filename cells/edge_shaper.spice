@@ -1,5 +1,5 @@
 * hipstrobe edge shaper
-.subckt edge_shaper PULSE CLK CALCLK CAL1 CAL2 MODE_SET RSTN LAUNCH STROBE STROBED VDDV VSS
+.subckt edge_shaper PULSE CLK CALCLK CAL1 CAL2 MODE_SET RSTN LAUNCH STROBE LRST STROBED VDDV VSS
 
 * MODE DECODE
 * min size, these nets only move just after a CLK fall
@@ -264,6 +264,16 @@ XPLR8 line_reset_p5 ARM line_reset_p4 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPLR6 line_reset_p4 reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNLRB line_reset line_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLRB line_reset line_reset_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slice reset spine: LRST = line_reset & STROBED, so that it moves only in periods that
+* were strobed, where the line ran, and not in every idle period. A min-size NAND keeps the
+* load on line_reset small; the 2.52/5.04 um driver takes 18 clamp gates and about 100 fF of
+* spine in about 0.3 ns, which only sets how soon the line stops
+XNLS1 lrst_b line_reset lrst_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLS2 lrst_s STROBED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLS1 lrst_b line_reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLS2 lrst_b STROBED VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLS3 LRST lrst_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPLS3 LRST lrst_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 * clear of the second-rise flop, in CAL periods and at reset
 XNSC1 second_clear_b line_reset second_clear_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSC2 second_clear_s cal VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -4,8 +4,8 @@
 
 * BLOCKS
 XHDR PD VDD VDDV READY CLAMP VSS power_header
-XSHP PULSE CLK CALCLK CAL1 CAL2 MODE_SET SHAPER_RSTN LAUNCH STROBE STROBED VDDV VSS edge_shaper
-XLINE LAUNCH STROBE
+XSHP PULSE CLK CALCLK CAL1 CAL2 MODE_SET SHAPER_RSTN LAUNCH STROBE LRST STROBED VDDV VSS edge_shaper
+XLINE LAUNCH STROBE LRST
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15
 + THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31
 + THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47

@@ -1,6 +1,6 @@
 * Eight-tap slice of the TOA line with its samplers
 
-.subckt toa_slice TIN TOUT STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDV VSS
+.subckt toa_slice TIN TOUT STROBE LRST Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDV VSS
 
 * TAPS
 * 1.68/2.52 um inverters drive two sampler inputs, the next tap and about 6 fF
@@ -21,6 +21,16 @@ XMN6 T6 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XMP6 T6 T5 VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMN7 TOUT T6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP7 TOUT T6 VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* third PMOS finger of tap 7, drawn beside the line-reset clamp: it carries the clamp's
+* drain and wiring on TOUT, so that tap 7's rising edge keeps the other rising taps' delay
+XMP7X TOUT T6 VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LINE RESET
+* LRST high pulls TOUT low, so that every slice's next tap returns to rest within eight
+* taps of the reset, and the line stops once sampled instead of running on to its end
+* and back. It overpowers tap 7's 2.52 um PMOS for those eight taps only: 2.52 um keeps
+* TOUT near 0.35 V there, well under the next tap's threshold.
+XMRS TOUT LRST VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * STROBE BUFFER
 * first stage fixed by the spine driver

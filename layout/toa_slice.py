@@ -66,6 +66,8 @@ DEVICES = {
     "MSP1": ("p", "STROBEB", "STROBE", "VDDV", 1.68, 0.15, 2),
     "MSN2": ("n", "CLK", "STROBEB", "VSS", 2.52, 0.15, 3),
     "MSP2": ("p", "CLK", "STROBEB", "VDDV", 5.04, 0.15, 4),
+    "MRS": ("n", "TOUT", "LRST", "VSS", 2.52, 0.15, 3),
+    "MPX": ("p", "TOUT", "T6", "VDDV", 1.0, 0.15, 1),
     "DN": ("n", "VSS", "VSS", "VSS", 0.84, 0.15, 1),
     "DP": ("p", "VDDV", "VDDV", "VDDV", 0.84, 0.15, 1),
 }
@@ -81,7 +83,9 @@ SAMPLER_COLUMNS = [
     ("MXP", "MYP"), ("MSP", "MGP"), ("MAN1", "MAP1"), ("MBN1", "MBP1"), ("MAN2", "MAP2"),
     ("MBN2", "MBP2"), ("DN", "DP"),
 ]
-BUFFER_COLUMNS = [(None, None)] * 8 + [
+# The buffer row also holds the line-reset clamp on TOUT, three fingers next to the TOUT column,
+# and a third PMOS finger of tap 7 that makes up for the clamp's load on TOUT.
+BUFFER_COLUMNS = [(None, None)] * 2 + [("MRS", None), ("MRS", "MPX"), ("MRS", None)] + [(None, None)] * 3 + [
     ("MSN1", "MSP1"), (None, "MSP1"), ("MSN2", "MSP2"), ("MSN2", "MSP2"), ("MSN2", "MSP2"), (None, "MSP2"),
 ]
 
@@ -90,7 +94,7 @@ BUFFER_COLUMNS = [(None, None)] * 8 + [
 # terminal of different nets share a column, the NMOS net must sit lower.
 SAMPLER_LEVELS = [["TAIL", "CLKB", "SN", "QA"], ["CLKD", "SP", "QC"], ["FN", "OUTN"], ["FP", "OUTP"],
                   ["GN", "Q"], ["GP", "QB"], ["PTAIL"], ["CLKE"], ["CLK"]]
-BUFFER_LEVELS = [["STROBE"], ["STROBEB"], ["CLK"]]
+BUFFER_LEVELS = [["TOUT", "STROBE"], ["LRST", "STROBEB"], ["T6", "CLK"]]
 
 # SAMPLER INPUTS
 # INP takes the tap that rises with a launch, as in the slice schematic
@@ -126,6 +130,7 @@ def column_x(i):
 TAP_COLUMN = [column_x(1) + 650, column_x(3) + 650]   # even and odd taps alternate
 CLK_X = column_x(8) + 650
 SPINE = column_x(16)
+LRST_X = column_x(5) + 650   # line reset column, clear of both tap columns
 SPINE_WIDTH = 2000
 
 
@@ -306,7 +311,9 @@ def slice_body(body):
         placed.append((cell, y, height, k % 2 == 1, level_y, strips))
         y += height
     cell = LAYOUT.create_cell("toa_slice_buffer")
-    height, level_y, strips = row(cell, BUFFER_COLUMNS, BUFFER_LEVELS, {}, (), {"CLK": CLK_X, "STROBE": SPINE})
+    height, level_y, strips = row(cell, BUFFER_COLUMNS, BUFFER_LEVELS, {}, (),
+                                  {"CLK": CLK_X, "STROBE": SPINE, "TOUT": TAP_COLUMN[0], "T6": TAP_COLUMN[1],
+                                   "LRST": LRST_X})
     placed.append((cell, y, height, False, level_y, strips))
     top = y + height + MARGIN
 
@@ -323,10 +330,13 @@ def slice_body(body):
         ys = [global_y(k, placed[k][5][net, sign]) for k in (j - 1, j) if 0 <= k < len(INPUTS) for sign in (1, -1)]
         low = 0 if j == 0 else min(ys) - 185
         high = top if j == len(TAPS) - 1 else max(ys) + 185
+        if net == "T6":
+            high = global_y(len(INPUTS), placed[-1][4]["T6"]) + 185   # on to tap 7's third finger
         box(body, MET3, TAP_COLUMN[j % 2] - 165, low, TAP_COLUMN[j % 2] + 165, high)
     clocks = [global_y(k, placed[k][4]["CLK"]) for k in range(len(placed))]
     box(body, MET3, CLK_X - 165, min(clocks) - 185, CLK_X + 165, max(clocks) + 185)
     box(body, MET3, SPINE - SPINE_WIDTH // 2, 0, SPINE + SPINE_WIDTH // 2, top)
+    box(body, MET3, LRST_X - 165, 0, LRST_X + 165, top)
     box(body, MET2, 200, 0, 1000, top)
     box(body, MET2, WIDTH - 1000, 0, WIDTH - 200, top)
     queue = [(k, global_y(k, placed[k][4][f"Q{k}"])) for k in range(len(INPUTS))]
@@ -367,6 +377,7 @@ for s in range(18):
 
 for cell in (single, array):
     label(cell, MET3, "STROBE", SPINE, top // 2, 1000)
+    label(cell, MET3, "LRST", LRST_X, top // 2)
     label(cell, MET2, "VSS", 600, top // 2, 600)
     label(cell, MET2, "VDDV", WIDTH - 600, top // 2, 600)
 

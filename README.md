@@ -73,7 +73,7 @@ Other figures of the same runs:
 | shaper bench: strobe offset / idle energy a period | 563 ps / 116 fJ | 882 ps / 89 fJ | 415 ps / 219 fJ |
 | shaper bench: CLK and CALCLK leg mismatch | 3.3 ps | 2.3 ps | 3.5 ps |
 | enable_latch bench: latch time constant / latest full strobe | 33 ps / 140 ps | 195 ps / 876 ps | 23 ps / 149 ps |
-| drawn slice: size / devices | 33.3 x 68.8 um, 292 transistors | | |
+| drawn slice: size / devices | 33.3 x 68.8 um, 294 transistors (schematic), 382 drawn devices with fingers and dummies | | |
 
 The encoder's energy is not in the power figure yet, since the encoder is not built. At fast the
 idle power is 107 uW, most of it leakage of the transistors on VDDV at 85 C. No row limits it.
@@ -124,10 +124,10 @@ signoff/slice.toml` 2.6 CPU minutes and 1 minute of wall time, peak 1.0 GB (GNU 
 | block | file | made of | contents |
 |---|---|---|---|
 | sampler | cells/sampler.spice | nfet_01v8, pfet_01v8 | complementary-input dynamic comparator (NMOS and PMOS integrators, regenerative latch switched by the integrators) and a NAND set-reset latch, 34 transistors; four clock phases, the NMOS tail on the third and the PMOS tail on the fourth, set the parity balance of the drawn sampler |
-| TOA slice | cells/toa_slice.spice, layout/toa_slice.py | nfet_01v8, pfet_01v8 | eight inverter taps of 1.68/2.52 um, eight samplers, one local strobe buffer; drawn, 33.3 x 68.8 um |
+| TOA slice | cells/toa_slice.spice, layout/toa_slice.py | nfet_01v8, pfet_01v8 | eight inverter taps of 1.68/2.52 um, eight samplers, one local strobe buffer, a 2.52 um clamp that pulls TOUT low on the line reset (LRST) so that every slice returns to rest at once, and a third PMOS finger on tap 7 that makes up for the clamp's load; drawn, 33.3 x 68.8 um |
 | TOA array | cells/toa_array.spice | toa_slice | eighteen drawn slices abutted TIN to TOUT, checked by DRC and LVS |
 | TOA line | cells/toa_line.spice | toa_slice, sampler | eighteen slices, a first-tap driver and a dummy end load |
-| edge shaper | cells/edge_shaper.spice | nfet_01v8, pfet_01v8 | input gates, launch flop with its arm, second-rise flop behind two inverters, strobe selector with a CLK leg built like the CALCLK leg, d1, enable latch with threshold filters, d2, self-holding strobe gate, spine driver, STROBED flag, line reset held until MODE_SET |
+| edge shaper | cells/edge_shaper.spice | nfet_01v8, pfet_01v8 | input gates, launch flop with its arm, second-rise flop behind two inverters, strobe selector with a CLK leg built like the CALCLK leg, d1, enable latch with threshold filters, d2, self-holding strobe gate, spine driver, STROBED flag, line reset held until MODE_SET, and LRST, the line reset of periods that were strobed, onto the slices' reset spine |
 | power header | cells/power_header.spice | nfet_01v8, pfet_01v8 | stage 1 as a current mirror from a long-NMOS reference with a start kick, a detector near VDD that enables stages 2 and 3 and gives READY, 30 pF of MOS decoupling, PD driver and CLAMP |
 | run control | rtl/run_control.sv | sky130_fd_sc_hd | reset synchroniser, mode sequencer, target latches and MODE_SET, clock gate for the mode flops and the encoder; simulated as the kit cells' transistors |
 | macro | cells/hipstrobe.spice | the above | header, shaper, line and run control on VDDV |
@@ -142,7 +142,7 @@ from the samplers' latches (THERM) at each CLK fall, as the encoder will read th
 | strobe 1 (CAL1), strobe 2 (CAL2) | T - 2.344 ns, T - 0.781 ns, plus the strobe offset |
 | TOA window | T - 2 ns to T |
 | TOA strobe | T plus the strobe offset |
-| line reset, which ends every strobe | from about 1 ns after the strobe (at T in CAL1) to the next CLK fall |
+| line reset, which ends every strobe; after a strobe, LRST returns every slice to rest within 0.35 (fast) to 0.71 ns (slow) (slice bench, extracted) | from about 1 ns after the strobe (at T in CAL1) to the next CLK fall |
 
 ## Setting up and running
 

@@ -61,6 +61,32 @@ Figures name the bench and corner that showed them.
 - **Power of the drawn slice.** The doubled taps and the fourth clock phase raised the energy
   of a hit with its two calibrations from 78 to 189 pJ at tt, and the power at 400 k hits/s to
   89.4 uW against 60 (macro bench). This is open.
+- **Where a hit's energy goes.** A one-off bench on one drawn slice at tt, not kept, split it:
+  an edge through the eight taps takes 251 fJ, while one strobe with no edge takes 1.20 pJ at
+  its rise and 1.64 pJ at its fall, 2.84 pJ a slice, about 355 fJ a sampler. Over 18 slices and
+  three strobes that is about 154 of the 189 pJ of a hit; the line's edges, out and back, are
+  about 27 pJ. The samplers' clock phases and integrator nodes, not the line, set the power.
+- **Stopping the line did not save energy.** With the line reset clamp (above) a run's edge no
+  longer travels to the end of the line and back, but the clamp fights tap 7's PMOS until the
+  slice's own taps have reset, 0.35 to 0.71 ns (slice bench, extracted), in every slice that the
+  edge has passed. The hit's energy went from 189 to 194 pJ at tt and the idle power from 13.9 to
+  16.4 uW (macro bench, tt), so the power row reads 94.0 uW. Of the idle rise, 7 fJ a period is
+  the shaper's new gate on the line reset (shaper bench, 123 against 116 fJ); the rest is not
+  accounted for yet. The clamp stays for the simulation time and the quiet line after the
+  strobe; a reset without the fight needs a gated tap, whose series device sits on the timed
+  edge and must be made up for in the drawing.
+
+- **Line reset clamp loaded tap 7.** The line now stops once it is sampled: each slice pulls its
+  TOUT low on the line reset (LRST), so that all slices return to rest within eight taps instead
+  of the reset edge chasing the launch edge down 144 taps. The clamp's three 0.84 um fingers and
+  their wiring on TOUT first made tap 7 take 67.2 ps at tt against 57.2 for the other rising taps
+  (a one-off per-tap run on the extracted slice, tt). With that 8-tap pattern the CAL1-to-CAL2
+  taps and the swept-edge taps held different shares of slow taps, and the calibration row read
+  1.06 codes at tt (calibration bench, tt) against 0.03 before. A third PMOS finger on tap 7
+  (1.0 um, drawn beside the clamp with its gate on T6) makes up for the load: the taps now read
+  47.8, 56.9, 48.8, 57.2, 48.8, 57.2, 51.9 and 57.2 ps at tt, tap 7 within 1 ps of the other
+  rising taps at tt, slow and fast, and the slice's mean bin is back at 53.2 ps at tt (slice
+  bench, extracted). T6 carries the finger's gate and its run to the buffer row, 3 ps on tap 6.
 
 ## Edge shaper
 
@@ -106,6 +132,13 @@ Figures name the bench and corner that showed them.
   the same with a weak tail (tau 176 ps, one runt). At ss, 1.62 V, -20 C every balance point
   found sits near threshold. Threshold filters behind the set-reset latch removed the runts,
   but d2 is still two time constants there.
+- **A runt at the balance point after a load on the line reset.** The first sizing of the gate
+  that makes LRST (0.84 um inputs on line_reset and STROBED) left a 0.84 V runt strobe at the
+  bracketing hit 10 fs from the enable latch's balance point (enable_latch bench, slow). With
+  min-size inputs the same bench found none (tau 151 ps, d2 2.6 time constants). Whether a hit
+  that close to balance gives a runt depends on where the search lands while d2 is under three
+  time constants, so the runt row is met only as long as the latch stays that slow by chance;
+  the latch itself must get faster (enable_settling).
 
 ## Power header
 
@@ -224,5 +257,17 @@ Figures name the bench and corner that showed them.
 - **Device bypass.** ngspice's bypass of devices whose terminal voltages have not moved cut the
   slice bench from 159 to 136 CPU seconds at tt and moved its bins by at most 0.008 ps, so
   every simulation now runs with `bypass=1`.
+- **Where a whole-line run spends its time.** One calibration transient of 9 ns at tt: 33 s of
+  subcircuit and parameter expansion and 11 s of parsing, once a run; then 246 iterations and
+  6 s for the operating point and 1,835 iterations over 461 time points (91 rejected) and 45 s
+  for the transient, 30 s of it loading the devices (ngspice's own statistics, one-off runs of
+  this transient). Options changed little: `abstol=1e-9` 1,814 iterations, `vntol=1e-4` 1,755,
+  a 0.5 ns maximum step 1,730, and without device bypass the load took 55 s against 35 s. Gear
+  integration took 457 points against 348 and `reltol=0.002` moved the taps by about 1.5 ps
+  each, so both were dropped. In the macro bench the line reset chased each run's edge down all
+  144 taps, so every run stayed active for about 17 ns; with the line reset clamp the macro at
+  tt took 16.4 CPU minutes against 25.2, and a 1 ns maximum step in its quiet stretches took it
+  to 11.8 (GNU time around `signoff sim`, tt). The longer step moved the idle power by 0.5 uW
+  (16.4 against 16.0 uW), no code, and the TOA error by under 0.001 LSB.
 - **Runs killed for memory, again.** Five whole-line runs at once on 23 GB made the kernel kill
   two of them. Parallel runs stay limited by memory, at most four whole-line runs.
