@@ -173,8 +173,9 @@ make target whose results are written down.
      - The bin now comes from bisecting, at each end of the window, the hit lead at which one
        sampler flips. A phase sweep that delays both CALCLK falls measures e directly. With
        the strobe legs matched by construction (V5) e was 0.017 code at tt, against -0.35 on
-       the first cut (schematic slice). The sweep on the drawn slice and at the other corners
-       is open.
+       the first cut (schematic slice). On the drawn slice e is +0.032 code at tt, -0.036 at
+       fast and +0.371 at slow, where the TOA strobe of a late hit leaves 21.8 ps late because
+       the enable latch is slow (V2). Open at slow and at the fast crossings.
      - calibration bench (bisected bin, error_codes at every corner); `make calibration-phase`
        (fractional CAL1 and CAL2 positions, systematic error in codes), results in
        doc/calibration_phase.md

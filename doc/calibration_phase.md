@@ -23,6 +23,9 @@ directly, outside CI, with `make calibration-phase`.
 |---|---|---|---|---|---|---|---|---|
 | first cut, schematic | tt | 42.44 ps | 35.954 | 72.420 | -0.351 code | not recorded | 2.3 ps | `signoff sim` calibration and cal_phase, tt, on the first cut's cells |
 | matched strobe legs and MODE_SET release, schematic slice without wire loads | tt | 28.84 ps | 51.661 | 105.849 | +0.017 code | 1562.58 ps | -0.3 ps | `signoff sim` calibration and cal_phase, tt |
+| drawn slice with the line reset clamp, extracted | tt | 53.77 ps | 35.758 | 64.847 | +0.032 code | 1562.89 ps | -15.0 ps | `CORNERS="tt slow fast" make calibration-phase` |
+| drawn slice with the line reset clamp, extracted | slow | 80.27 ps | 31.993 | 51.830 | +0.371 code | 1561.59 ps | 4.1 ps | the same |
+| drawn slice with the line reset clamp, extracted | fast | 41.20 ps | 39.251 | 77.137 | -0.036 code | 1563.86 ps | -0.4 ps | the same |
 
 In the first cut, a third of the strobe phases would have missed the row at tt. With the
 strobe legs matched by construction the error fell below 0.02 code at tt, and the strobes
@@ -30,5 +33,19 @@ leave the shaper 1562.58 ps apart. The same records show the TOA strobe of a hit
 0.10 ns leaving 13 ps later than that of a hit at 1.95 ns, which the calibration bench now
 prints as toa_strobe_spread_ps.
 
-Not run yet: the sweep on the drawn slice, at slow and fast, and at the fast crossings. Each
+On the drawn slice the error is under 0.04 code at tt and fast, but +0.371 code at slow, so at
+slow about a third of the strobe phases would miss the row; the CI phase reads 0.47 code there
+and passes. The strobe spacing contributes -0.011 code of it (benches/cal_phase.py's split), so
+nearly all of it is in the bin that the swept edge sees against the taps between CAL1 and CAL2.
+The TOA strobe of a hit at the late end of the window leaves 21.8 ps later than that of an early
+hit at slow (calibration bench), because the enable latch resolves slowly near T there; over the
+1.85 ns between the two ends of the search that stretches the swept bin by about 1.2 %, about
+0.23 code. The rest, about 0.14 code, is not separated yet. The enable latch's time constant at
+slow is the open cause (enable_settling in signoff/pending).
+
+The tt runs and the slow calibration run were made with the first sizing of the gate that drives
+LRST (0.84 um inputs), the slow cal_phase run and both fast runs with the final one (0.42 um).
+That gate moves the end of the line reset, not the strobes' start, which sets these positions.
+
+Not run yet: the sweep at the fast crossings (ff, 1.62 V, 85 C and ff, 1.98 V, -20 C). Each
 corner costs about 30 CPU minutes (30 transients of the whole line).
