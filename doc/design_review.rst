@@ -204,7 +204,11 @@ make target whose results are written down.
        operating point, the wake-up bench runs one phase, the calibration bench bisects in 14
        short transients, a CAL-pair bench serves the cold row, the slice bench's bin takes one
        transient and the parity search has a bench of its own, and every simulation runs with
-       device bypass. The whole sign-off still costs more than its budget (README). Open.
+       device bypass. Each slice now clamps its TOUT on the line reset, so that a run's edge
+       stops once sampled instead of travelling to the end of the line and back, and the macro
+       bench steps up to 1 ns where nothing moves: the macro went from 25.2 to 11.8 CPU
+       minutes a run at tt. The clean-clone `.ci/run` took 141 CPU minutes (GNU time), 50 of
+       them in the calibration bench. Open.
      - CPU minutes of every bench in the README, from the sign-off's own logs
    * - V5
      - medium

@@ -29,65 +29,70 @@ each THERM bit, so that the samplers see their load.
 Every figure below is from ngspice. "extracted" means that the figure's bench held the drawn
 slice's extraction (capacitance only), "schematic" that every block in it was simulated from its
 schematic with junction areas and estimated wire loads. The runs are `signoff sim
-signoff/hipstrobe.toml BENCH --corner C` on the blocks of this commit, made while it was
-finished. The whole `signoff run` of `.ci/run` on a clean clone (commit "Pending rows from the
-runs on the drawn slice") repeated them with the same figures, and gave the fast macro, the
-power-down current and the enable latch's d2 of this table.
+signoff/hipstrobe.toml BENCH --corner C` and the whole `signoff run` of `.ci/run` on a clean
+clone with an empty HOME, on commit "Calibration phase sweep on the drawn slice at tt, slow and
+fast", which holds the blocks of this commit; every figure of this table is from that run. Its
+verdict was SIGNOFF FAIL, since the calibration row missed at tt, which was not yet in
+signoff/pending; the row now stands there (below), and `.ci/run` was not run again.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 53.2 / 53.2 / 53.4 ps | 80.2 / 78.1 / 76.2 ps | 40.1 / 40.4 / 40.9 ps | extracted |
-| bin_floor (project row) | at least 19 ps | 53.2 ps | 76.2 ps | 40.1 ps | extracted |
+| bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 53.2 / 53.2 / 53.4 ps | 80.2 / 78.2 / 76.5 ps | 40.0 / 40.4 / 40.9 ps | extracted |
+| bin_floor (project row) | at least 19 ps | 53.2 ps | 76.5 ps | 40.0 ps | extracted |
+| line_reset: LRST to the slice at rest, -20 / 27 / 85 C (project row) | at most 1000 ps | 468 / 473 / 482 ps | 711 / 703 / 700 ps | 348 / 353 / 361 ps | extracted |
 | sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.079 | 0.095 | 0.068 | schematic |
-| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.03 | 0.47 | 0.88 | extracted |
+| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 1.10, missed | 0.51 | 0.08 | extracted |
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 39 codes | extracted |
 | function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.08 | 0.84 | 0.32 | extracted |
 | toa_absolute: TOA_PS against the edge time, worst of three hits (project row) | at most 1.5 LSB | 0.56 | 0.67 | 0.70 | extracted |
-| average power at 400 k hits/s | at most 60 uW | 89.4 uW, missed | | | extracted |
+| average power at 400 k hits/s | at most 60 uW | 92.8 uW, missed | | | extracted |
 | wake-up to the first registered valid code | at most 100 ns | | 92.3 ns | | extracted |
 | power-down supply current | at most 5 uA | | | 0.009 uA | extracted |
-| inrush at wake-up (project row) | at most 5 mA | 2.71 mA | 1.96 mA | 3.48 mA | schematic |
-| narrowest strobe (project row) | at least 1 ns | 1.83 ns | 3.11 ns | 1.25 ns | schematic |
+| inrush at wake-up (project row) | at most 5 mA | 2.76 mA | 2.00 mA | 3.48 mA | schematic |
+| narrowest strobe (project row) | at least 1 ns | 1.84 ns | 3.13 ns | 1.26 ns | schematic |
 | second-rise flop margin (project row) | at least 100 ps | 240 ps | 352 ps | 188 ps | schematic |
 | launches without a hit (project row) | 0 | 0 | 0 | 0 | schematic |
-| parity skew of the sampler thresholds (project row) | within 0.1 bin | 0.069 | 0.168, missed | -0.059 | extracted |
+| parity skew of the sampler thresholds (project row) | within 0.1 bin | 0.072 | 0.163, missed | -0.055 | extracted |
 | runts at the enable latch's balance point (project row) | 0 | | 0 | | schematic |
-| d2 in enable-latch time constants (project row) | at least 10 | | 2.3, missed | | schematic |
+| d2 in enable-latch time constants (project row) | at least 10 | | 2.6, missed | | schematic |
 | DNL, INL (model); model agreement; logic bench, reset, slack, routing | | not built | | | |
 
-The calibration figures at tt and slow come from the calibration runs of the CI sign-off on
-the commit before this README's last edit (bins 53.93 and 80.27 ps, CAL2 - CAL1 of 29 and 19).
-With a systematic error near zero the row holds at most strobe phases, but at fast the figure is
-0.88 code, so the phase sweep on the drawn slice (doc/calibration_phase.md) is still needed to
-know its margin. The TOA strobe of a hit at the late end of the window leaves 13 ps (tt) to
-21 ps (slow) later than that of an early hit, which bends the transfer curve there.
+The calibration row read CAL2 - CAL1 = 28 at tt against 29.10 for the bisected bin of 53.69 ps,
+after reading 29 (0.06 code) on the same blocks with the first sizing of the gate that drives
+LRST. The phase sweep (doc/calibration_phase.md) puts the systematic error at +0.032 code at tt,
++0.371 at slow and -0.036 at fast, but one CAL1 run reads 35 or 36 with ngspice's own time steps
+or with steps of at most 5 ps, so the bench's single strobe phase sits inside the simulation's
+error at tt (design notes). The TOA strobe of a hit at the late end of the window leaves 13 ps
+(tt) to 22 ps (slow) later than that of an early hit, which bends the transfer curve there and
+is most of the error at slow.
 
 Other figures of the same runs:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| macro bench: idle power / energy of a hit and its two calibrations | 13.9 uW / 189 pJ | 17.3 uW / 150 pJ | 106.7 uW / 235 pJ |
-| calibration bench: bisected bin | 53.93 ps | 80.27 ps | 41.25 ps |
-| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1563.3 ps / 13 ps | 1562.8 ps / 21 ps | 1562.6 ps / 1.6 ps |
-| wakeup bench: READY after PD falls / VDDV droop at a strobe | | 31.5 ns / 120 mV | |
-| shaper bench: strobe offset / idle energy a period | 563 ps / 116 fJ | 882 ps / 89 fJ | 415 ps / 219 fJ |
+| macro bench: idle power / energy of a hit and its two calibrations | 15.2 uW / 194 pJ | 14.6 uW / 152 pJ | 108.6 uW / 243 pJ |
+| calibration bench: bisected bin | 53.69 ps | 80.08 ps | 41.20 ps |
+| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1563.3 ps / 13 ps | 1560.4 ps / 22 ps | 1562.4 ps / 1.5 ps |
+| wakeup bench: READY after PD falls / VDDV droop at a strobe | | 31.6 ns / 138 mV | |
+| shaper bench: strobe offset / idle energy a period | 563 ps / 119 fJ | 882 ps / 92 fJ | 415 ps / 231 fJ |
 | shaper bench: CLK and CALCLK leg mismatch | 3.3 ps | 2.3 ps | 3.5 ps |
-| enable_latch bench: latch time constant / latest full strobe | 33 ps / 140 ps | 195 ps / 876 ps | 23 ps / 149 ps |
+| enable_latch bench: latch time constant / latest full strobe | not run on this design | 151 ps / 835 ps | not run on this design |
 | drawn slice: size / devices | 33.3 x 68.8 um, 294 transistors (schematic), 382 drawn devices with fingers and dummies | | |
 
 The encoder's energy is not in the power figure yet, since the encoder is not built. At fast the
-idle power is 107 uW, most of it leakage of the transistors on VDDV at 85 C. No row limits it.
+idle power is 109 uW, most of it leakage of the transistors on VDDV at 85 C. No row limits it.
 
 ## Budgets of the plan that are missed
 
 These are budgets of the architecture, not rows of the specification.
 
-- The sign-off costs about 150 CPU minutes against 90 (bench table below). The whole-line
-  benches cost 14 to 25 CPU minutes a run, because every transient point evaluates about 5,500
-  devices, and each run holds about 6 GB, so only three fit at once on 24 GB.
-- VDDV droops 120 mV at a strobe at slow against 50 mV, since a strobe now draws about twice
+- The sign-off costs 141 CPU minutes against 90 (bench table below). The whole-line benches
+  cost 4 to 18 CPU minutes a run, because every transient point evaluates about 7,000 drawn
+  devices, and each run holds about 6 GB, so only three fit at once on 24 GB. The calibration
+  bench alone, 14 transients of the whole line at each corner, costs about 50 of them.
+- VDDV droops 138 mV at a strobe at slow against 50 mV, since a strobe now draws about twice
   the charge of the first cut.
-- READY comes 31.5 ns after PD at slow in the whole circuit against 20 ns, because the header's
+- READY comes 31.6 ns after PD at slow in the whole circuit against 20 ns, because the header's
   stage 1 is limited to 5 mA at the fastest corner.
 - The strobe offset is 0.88 ns at slow and 0.39 ns at ff, 1.98 V, -20 C (shaper bench) against
   0.6 and 0.3 ns.
@@ -97,28 +102,32 @@ These are budgets of the architecture, not rows of the specification.
 
 Every bench is a plain ngspice deck under benches/. The whole-circuit and calibration benches
 write their records, and a Python script of benches/ turns them into figures. signoff's logs
-give wall times only, so the CPU time and peak memory below are GNU time's, around `signoff sim`
-of one run on this machine.
+give wall times only. The time a run below is the span of its run folder in the clean-clone
+sign-off (from its deck to its last log), with three runs at a time; ngspice runs on one thread,
+so it is close to the run's CPU time, a little over it where runs shared the machine. Peak
+memory is GNU time's, around `signoff sim` of one run.
 
-| bench | what it runs | runs in CI | CPU a run | peak memory |
+| bench | what it runs | runs in CI | time a run (all runs) | peak memory |
 |---|---|---|---|---|
-| slice | three drawn slices, one edge, mean tap delay | 9, and 9 in signoff/slice.toml | 0.25 min | 1.0 GB |
-| parity | the same slices, bisected strobe on one sampler of each parity | 3 | about 1.5 min | 1.0 GB |
-| sampler_offset | one sampler between two taps, bisected strobe | 60 | about 0.13 min | 0.2 GB |
-| shaper | edge shaper with its loads, 13 periods with the mode pins early and late | 3 | 0.8 min | 0.2 GB |
-| header | power header with a lumped macro load | 3, and 3 for the planted fault | under 0.5 min | 0.2 GB |
-| enable_latch | shaper with its strobe load, hit bisected to the enable latch's balance point | 1 | 2.5 min | 0.2 GB |
-| calibration | shaper and line, 12 bisecting TOA runs and one CAL1, CAL2 pair | 3 | 14.4 (slow) to 18.7 (fast) min | 5.9 GB |
-| cal_pair | shaper and line, one CAL1, CAL2 pair from rest | 1 | 3.6 min | 5.9 GB |
-| macro | whole circuit from power-down, 12 periods, hits at leads of 2.0, 1.0 and 0.05 ns | 3 | 24.4 (slow), 25.2 (tt) min | 6.1 GB |
-| wakeup | whole circuit, PD released at the worst phase | 1 | 9.3 min | 6.1 GB |
-| powerdown | whole circuit in power-down | 1 | 1.5 min (before the slice was drawn) | 4.4 GB |
+| slice | three drawn slices, one edge, mean tap delay, then the line reset | 9, and 9 in signoff/slice.toml | 0.3 min (2.5 min) | 1.0 GB |
+| parity | the same slices, bisected strobe on one sampler of each parity | 3 | 2.1 min (6.3 min); 1.4 CPU min alone | 1.0 GB |
+| sampler_offset | one sampler between two taps, bisected strobe | 60 | 0.2 min (11.4 min) | 0.2 GB |
+| shaper | edge shaper with its loads, 13 periods with the mode pins early and late | 3 | 1.0 min (3.1 min) | 0.2 GB |
+| header | power header with a lumped macro load | 3, and 3 for the planted fault | 0.6 min (1.8 min) | 0.2 GB |
+| enable_latch | shaper with its strobe load, hit bisected to the enable latch's balance point | 1 | 2.9 min | 0.2 GB |
+| calibration | shaper and line, 12 bisecting TOA runs and one CAL1, CAL2 pair | 3 | 16.9 min (50.8 min); 15.1 CPU min alone at tt | 6.0 GB |
+| cal_pair | shaper and line, one CAL1, CAL2 pair from rest | 1 | 3.7 min | 5.9 GB |
+| macro | whole circuit from power-down, 12 periods, hits at leads of 2.0, 1.0 and 0.05 ns | 3 | 14.4 min (43.1 min); 11.8 CPU min alone at tt | 6.2 GB |
+| wakeup | whole circuit, PD released at the worst phase | 1 | 6.5 min | 6.1 GB |
+| powerdown | whole circuit in power-down | 1 | 2.9 min | 4.4 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift | outside CI | about 16 min | 5.9 GB |
 
-The shaper, header and enable_latch figures are from the runs that sized those blocks. In the
-clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 149 CPU minutes and
-51 minutes of wall time with three runs at a time, peak 6.1 GB a run, and `signoff run
-signoff/slice.toml` 2.6 CPU minutes and 1 minute of wall time, peak 1.0 GB (GNU time).
+"Alone" is GNU time's CPU time of one `signoff sim` on an otherwise idle machine. In the
+clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 137 CPU minutes and
+47 minutes of wall time with three runs at a time, peak 6.2 GB a run, `signoff run
+signoff/slice.toml` 4.3 CPU minutes and 1.6 minutes of wall time, and the whole `.ci/run` 141
+CPU minutes and 49 minutes of wall time (GNU time). The line reset clamp took the macro from
+25.2 to 16.4 CPU minutes a run at tt, and a 1 ns maximum step in its quiet stretches to 11.8.
 ## Blocks
 
 | block | file | made of | contents |

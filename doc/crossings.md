@@ -56,6 +56,20 @@ the slice (parity bench, nominal):
 | sf | 0.157 bin | 0.077 bin |
 | fs | -0.031 bin | -0.272 bin |
 
+The line reset clamp of the drawn slice came after the runs above. Its slice bench ran once at
+each crossing (`SAMPLES=0 CORNERS="sf_cold sf_hot fs_cold fs_hot fast_hot_low fast_cold_high"
+scripts/crossings.sh build/crossings_reset slice`, extracted, nominal); the benches above were
+not run again on it:
+
+| crossing | bin | line reset to the slice at rest | limit |
+|---|---|---|---|
+| ff, 1.62 V, 85 C | 54.4 ps | 482 ps | 1000 ps (project row line_reset) |
+| ff, 1.98 V, -20 C | 40.0 ps | 348 ps | 1000 ps |
+| sf, 1.8 V, -20 C | 55.2 ps | 478 ps | 1000 ps |
+| sf, 1.8 V, 85 C | 53.7 ps | 473 ps | 1000 ps |
+| fs, 1.8 V, -20 C | 52.4 ps | 474 ps | 1000 ps |
+| fs, 1.8 V, 85 C | 53.9 ps | 506 ps | 1000 ps |
+
 ## What missed and what was not run
 
 - The parity skew misses its 0.1 bin at sf, -20 C and at fs, 85 C, as it does at slow. It

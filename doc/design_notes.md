@@ -70,8 +70,9 @@ Figures name the bench and corner that showed them.
   longer travels to the end of the line and back, but the clamp fights tap 7's PMOS until the
   slice's own taps have reset, 0.35 to 0.71 ns (slice bench, extracted), in every slice that the
   edge has passed. The hit's energy went from 189 to 194 pJ at tt and the idle power from 13.9 to
-  16.4 uW (macro bench, tt), so the power row reads 94.0 uW. Of the idle rise, 7 fJ a period is
-  the shaper's new gate on the line reset (shaper bench, 123 against 116 fJ); the rest is not
+  16.4 uW with the first sizing of the gate that drives LRST (macro bench, tt), 15.2 uW with the
+  final one (clean-clone sign-off), so the power row reads 92.8 uW. The shaper's idle energy is
+  119 fJ a period against 116 (shaper bench, sign-off); the rest of the idle rise is not
   accounted for yet. The clamp stays for the simulation time and the quiet line after the
   strobe; a reset without the fight needs a gated tap, whose series device sits on the timed
   edge and must be made up for in the drawing.
@@ -207,6 +208,14 @@ Figures name the bench and corner that showed them.
   starts from rest with no operating point (uic): the line in its rest pattern, the latches
   cleared, every other node at 0 V and the shaper held in reset for 0.25 ns. It reads 39 codes
   there in 3.6 CPU minutes.
+- **A CAL code inside the simulation's error.** After the gate that drives LRST went to min size,
+  the clean-clone sign-off read CAL1 = 36 and CAL2 = 64 at tt against 35 and 64 before, with
+  the strobes at the same times, and the row read 1.10 codes. One CAL1 run of the cal_pair deck
+  at tt, 27 C, read 35 with ngspice's own steps and 36 with steps of at most 5 ps: the simulated
+  edge position over 36 taps is uncertain by about 13 ps (0.25 code), more than the systematic
+  error that the phase sweep measures at tt (+0.032 code). The bench's single strobe phase then
+  lands on either side of a code by chance. Steps of 5 ps cost 3.4 times the CPU (3.5 minutes
+  for one CAL1 transient). Open.
 - **TOA strobe moved with the hit.** In the calibration records the TOA strobe of a hit at a
   lead of 0.10 ns left 6 to 13 ps later than that of a hit at 1.95 ns (tt, shaper with the
   mode-set release). The late end of the window is then read with a late strobe, which bends
