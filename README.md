@@ -60,9 +60,9 @@ signoff/pending; the row now stands there (below), and `.ci/run` was not run aga
 The calibration row read CAL2 - CAL1 = 28 at tt against 29.10 for the bisected bin of 53.69 ps,
 after reading 29 (0.06 code) on the same blocks with the first sizing of the gate that drives
 LRST. The phase sweep (doc/calibration_phase.md) puts the systematic error at +0.032 code at tt,
-+0.371 at slow and -0.036 at fast, but one CAL1 run reads 35 or 36 with ngspice's own time steps
-or with steps of at most 5 ps, so the bench's single strobe phase sits inside the simulation's
-error at tt (design notes). The TOA strobe of a hit at the late end of the window leaves 13 ps
++0.371 at slow and -0.036 at fast, but one CAL pair reads 35 and 64 with ngspice's own time
+steps and 36 and 65 with steps of at most 5 ps, so the bench's single strobe phase sits inside
+the simulation's error at tt (design notes). The TOA strobe of a hit at the late end of the window leaves 13 ps
 (tt) to 22 ps (slow) later than that of an early hit, which bends the transfer curve there and
 is most of the error at slow.
 

@@ -210,12 +210,13 @@ Figures name the bench and corner that showed them.
   there in 3.6 CPU minutes.
 - **A CAL code inside the simulation's error.** After the gate that drives LRST went to min size,
   the clean-clone sign-off read CAL1 = 36 and CAL2 = 64 at tt against 35 and 64 before, with
-  the strobes at the same times, and the row read 1.10 codes. One CAL1 run of the cal_pair deck
-  at tt, 27 C, read 35 with ngspice's own steps and 36 with steps of at most 5 ps: the simulated
-  edge position over 36 taps is uncertain by about 13 ps (0.25 code), more than the systematic
+  the strobes at the same times, and the row read 1.10 codes. One CAL pair of the cal_pair deck
+  at tt, 27 C, read 35 and 64 with ngspice's own steps and 36 and 65 with steps of at most 5 ps:
+  the simulated edge position over 36 taps is uncertain by at least 13 ps (0.25 code), mostly
+  common to both codes but not always, and more than the systematic
   error that the phase sweep measures at tt (+0.032 code). The bench's single strobe phase then
   lands on either side of a code by chance. Steps of 5 ps cost 3.4 times the CPU (3.5 minutes
-  for one CAL1 transient). Open.
+  for one CAL transient). Open.
 - **TOA strobe moved with the hit.** In the calibration records the TOA strobe of a hit at a
   lead of 0.10 ns left 6 to 13 ps later than that of a hit at 1.95 ns (tt, shaper with the
   mode-set release). The late end of the window is then read with a late strobe, which bends
