@@ -216,9 +216,9 @@ Figures name the bench and corner that showed them.
   common to both codes but not always, and more than the systematic
   error that the phase sweep measures at tt (+0.032 code). The bench's single strobe phase then
   lands on either side of a code by chance. With steps of at most 20 or 10 ps the same pair read
-  35 and 64 (200 and 283 CPU seconds for the pair, against about 220 with ngspice's own steps);
-  steps of 5 ps cost 3.4 times the CPU (3.5 minutes for one CAL transient). Whether 5 ps has
-  converged is not known. Open.
+  35 and 64. The pair's run took 179 s with ngspice's own steps, 208 s at 20 ps, 290 s at 10 ps
+  and 477 s at 5 ps (spans of the run folders, one thread each). Whether 5 ps has converged is
+  not known. Open.
 - **TOA strobe moved with the hit.** In the calibration records the TOA strobe of a hit at a
   lead of 0.10 ns left 6 to 13 ps later than that of a hit at 1.95 ns (tt, shaper with the
   mode-set release). The late end of the window is then read with a late strobe, which bends
