@@ -266,8 +266,8 @@ XNLRB line_reset line_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XPLRB line_reset line_reset_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slice reset spine: LRST = line_reset & STROBED, so that it moves only in periods that
 * were strobed, where the line ran, and not in every idle period. A min-size NAND keeps the
-* load on line_reset small; the 2.52/5.04 um driver takes 18 clamp gates and about 100 fF of
-* spine in about 0.3 ns, which only sets how soon the line stops
+* load on line_reset small; the 2.52/5.04 um driver takes the 18 clamp gates and the spine
+* (estimated 200 fF in all), whose edge only sets how soon the line stops
 XNLS1 lrst_b line_reset lrst_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNLS2 lrst_s STROBED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLS1 lrst_b line_reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

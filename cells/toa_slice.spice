@@ -28,8 +28,9 @@ XMP7X TOUT T6 VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 * LINE RESET
 * LRST high pulls TOUT low, so that every slice's next tap returns to rest within eight
 * taps of the reset, and the line stops once sampled instead of running on to its end
-* and back. It overpowers tap 7's 2.52 um PMOS for those eight taps only: 2.52 um keeps
-* TOUT near 0.35 V there, well under the next tap's threshold.
+* and back. It fights tap 7's PMOS (2.52 plus 1.0 um) only until the slice's own taps have
+* reset, 0.35 to 0.71 ns after LRST (slice bench, extracted), and pulls TOUT under the next
+* tap's threshold meanwhile.
 XMRS TOUT LRST VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * STROBE BUFFER
