@@ -33,7 +33,8 @@ signoff/hipstrobe.toml BENCH --corner C` and the whole `signoff run` of `.ci/run
 clone with an empty HOME, on commit "Calibration phase sweep on the drawn slice at tt, slow and
 fast", which holds the blocks of this commit; every figure of this table is from that run. Its
 verdict was SIGNOFF FAIL, since the calibration row missed at tt, which was not yet in
-signoff/pending; the row now stands there (below), and `.ci/run` was not run again.
+signoff/pending; with the row listed there, a second clean-clone run gave the same figures and
+SIGNOFF OPEN (Benches, below).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -86,7 +87,7 @@ idle power is 109 uW, most of it leakage of the transistors on VDDV at 85 C. No 
 
 These are budgets of the architecture, not rows of the specification.
 
-- The sign-off costs 141 CPU minutes against 90 (bench table below). The whole-line benches
+- The sign-off costs 124 to 141 CPU minutes against 90 (two clean-clone runs, below). The whole-line benches
   cost 4 to 18 CPU minutes a run, because every transient point evaluates about 7,000 drawn
   devices, and each run holds about 6 GB, so only three fit at once on 24 GB. The calibration
   bench alone, 14 transients of the whole line at each corner, costs about 50 of them.
@@ -126,7 +127,10 @@ memory is GNU time's, around `signoff sim` of one run.
 clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 137 CPU minutes and
 47 minutes of wall time with three runs at a time, peak 6.2 GB a run, `signoff run
 signoff/slice.toml` 4.3 CPU minutes and 1.6 minutes of wall time, and the whole `.ci/run` 141
-CPU minutes and 49 minutes of wall time (GNU time). The line reset clamp took the macro from
+CPU minutes and 49 minutes of wall time (GNU time). A second clean-clone `.ci/run`, with
+../shared beside the clone and on commit "Comments of the line reset clamp and its driver", gave
+the same figures and verdicts SIGNOFF OPEN (hipstrobe) and SIGNOFF PASS (slice), exit 0, in 124
+CPU minutes (hipstrobe 121, slice 2.9) and 43 minutes of wall time. The line reset clamp took the macro from
 25.2 to 16.4 CPU minutes a run at tt, and a 1 ns maximum step in its quiet stretches to 11.8.
 ## Blocks
 
