@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TT_LIB := sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all clean macro test signoff layout-plot crossings calibration-phase
+.PHONY: all clean macro test signoff layout-plot crossings calibration-phase calibration-bisect
 
 all: build/run_control.spice build/gds/toa_slice.gds build/gds/toa_array.gds
 
@@ -41,11 +41,16 @@ signoff: all
 
 # SWEEPS OUTSIDE CI
 # Their figures are written down in doc/crossings.md and doc/calibration_phase.md.
+# calibration-bisect bisects both ends of the swept edge, against which the sign-off's
+# calibration bench, bisected at the late end and timed at the early end, was compared.
 crossings: all
 	scripts/crossings.sh build/crossings parity sampler_offset shaper header enable_latch
 
 calibration-phase: all
 	scripts/calibration_phase.sh
+
+calibration-bisect: all
+	signoff sim signoff/hipstrobe.toml calibration_bisect --corner tt,slow,fast --out build/calibration_bisect
 
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest

@@ -36,8 +36,7 @@ def position(runs):
 
 
 def figures(swept, shifted):
-    bin_ps, offset_ps, _ = calibration.bisected_bin([run for run in swept if run["kind"] == "early"],
-                                                    [run for run in swept if run["kind"] == "late"])
+    bin_ps, offset_ps, _ = calibration.swept_bin(swept)
     first_code, first_step, first_strobe = position([run for run in shifted if run["kind"] == "cal1"])
     second_code, second_step, second_strobe = position([run for run in shifted if run["kind"] == "cal2"])
     # Parity skew makes alternate steps longer than a bin, but never two

@@ -21,7 +21,11 @@ def lean_bits(volts, vdd, name):
 
 
 def read_runs(path, kinds=KINDS):
-    """Lines of 'vdd VOLTS', then one a run: kind, lead in ps, STROBE's peak, its rise in ps and 144 outputs."""
+    """Lines of 'vdd VOLTS', then one a run: kind, lead in ps, STROBE's peak, its rise in ps and 144 outputs.
+
+    A line 'taps LATE PS EARLY PS' gives the two samplers of the timed early end and the times in
+    ps at which the CAL2 run's edge crossed half supply at their taps.
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -35,6 +39,9 @@ def read_runs(path, kinds=KINDS):
         raise tdc.MeasureError(f"{path} gives a supply that is not a number")
     runs = []
     for number, fields in enumerate(lines[1:], start=2):
+        if fields[0] == "taps":
+            runs.append(read_taps(fields, f"{path} line {number}"))
+            continue
         if len(fields) != 4 + tdc.TAPS or fields[0] not in kinds:
             raise tdc.MeasureError(f"{path} line {number} is not a run")
         try:
@@ -48,6 +55,22 @@ def read_runs(path, kinds=KINDS):
         runs.append({"kind": fields[0], "lead_ps": values[0], "strobe_ps": values[2], "bits": bits,
                      "taps": taps, "bubbles": bubbles, "undecided": undecided})
     return runs
+
+
+def read_taps(fields, name):
+    if len(fields) != 5:
+        raise tdc.MeasureError(f"{name} is not a line of two timed taps")
+    try:
+        late, late_ps, early, early_ps = float(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])
+    except ValueError:
+        raise tdc.MeasureError(f"{name} holds a field that is not a number")
+    if late != int(late) or early != int(early) or not 0 <= late < early < tdc.TAPS:
+        raise tdc.MeasureError(f"{name}: the samplers {fields[1]} and {fields[3]} are not two taps in order")
+    if (early - late) % 8:
+        raise tdc.MeasureError(f"{name}: samplers {int(late)} and {int(early)} sit at different places of their slices")
+    if late_ps <= 0 or early_ps <= late_ps:
+        raise tdc.MeasureError(f"{name}: the CAL2 edge did not cross tap {int(late)} and then tap {int(early)}")
+    return {"kind": "taps", "late": int(late), "late_ps": late_ps, "early": int(early), "early_ps": early_ps}
 
 
 def boundary(runs):
@@ -102,9 +125,53 @@ def pair_figures(runs):
     }
 
 
+def bracketing_strobe(runs, target):
+    """Mean strobe time of the two runs that bracket the step of sampler target most closely."""
+    passed = [run for run in runs if run["bits"][target]]
+    short = [run for run in runs if not run["bits"][target]]
+    nearest_passed = min(passed, key=lambda run: run["lead_ps"])
+    nearest_short = max(short, key=lambda run: run["lead_ps"])
+    return (nearest_passed["strobe_ps"] + nearest_short["strobe_ps"]) / 2
+
+
+def timed_bin(runs):
+    """Bin and offset from the bisected late end and the timed early end.
+
+    Samplers at the same place of their slices step at leads L with L + s(L) = tau + a, the
+    same margin a for both, so L_early = L_late + (tau_early - tau_late) - (s_early - s_late):
+    tau from the CAL2 run's crossings, s from the strobe times of the TOA runs.
+    """
+    late = [run for run in runs if run["kind"] == "late"]
+    early = [run for run in runs if run["kind"] == "early"]
+    timed = [run for run in runs if run["kind"] == "taps"]
+    if len(timed) != 1 or len(early) != 1:
+        raise tdc.MeasureError("the timed early end needs one line of timed taps and one early run")
+    timed, early = timed[0], early[0]
+    late_lead, late_target, bracket = boundary(late)
+    if timed["late"] != late_target:
+        raise tdc.MeasureError(f"the taps were timed for sampler {timed['late']}, not for the late end's {late_target}")
+    if early["bubbles"]:
+        raise tdc.MeasureError(f"the early run at {early['lead_ps']:.1f} ps has bubbles")
+    if abs(early["taps"] - (timed["early"] + 1)) > 1:
+        raise tdc.MeasureError(f"the early run passed {early['taps']} taps where the line's delay puts the step "
+                               f"of sampler {timed['early']}: the timed early end does not hold")
+    late_strobe = bracketing_strobe(late, late_target)
+    early_lead = late_lead + (timed["early_ps"] - timed["late_ps"]) - (early["strobe_ps"] - late_strobe)
+    bin_ps = (early_lead - late_lead) / (timed["early"] - late_target)
+    offset_ps = (late_target + 1) * bin_ps - late_lead
+    return bin_ps, offset_ps, bracket
+
+
+def swept_bin(runs):
+    """Bin, offset and bracket of the swept edge, timed at the early end where the record says so."""
+    if any(run["kind"] == "taps" for run in runs):
+        return timed_bin(runs)
+    return bisected_bin([run for run in runs if run["kind"] == "early"],
+                        [run for run in runs if run["kind"] == "late"])
+
+
 def figures(runs):
-    bin_ps, offset_ps, bracket_ps = bisected_bin([run for run in runs if run["kind"] == "early"],
-                                                 [run for run in runs if run["kind"] == "late"])
+    bin_ps, offset_ps, bracket_ps = swept_bin(runs)
     cal1, cal2 = cal_codes(runs)
     difference = cal2["taps"] - cal1["taps"]
     strobes = [run["strobe_ps"] for run in runs if run["kind"] in ("early", "late")]
@@ -120,8 +187,8 @@ def figures(runs):
         "offset_ps": offset_ps,
         # CAL1's code is a floor, so its centre stands half a bin above it
         "offset_error_ps": (cal1["taps"] + 0.5) * bin_ps - tdc.CAL1_STROBE_LEAD_PS - offset_ps,
-        "bubbles": max(run["bubbles"] for run in runs),
-        "undecided_bits": sum(run["undecided"] for run in runs),
+        "bubbles": max(run["bubbles"] for run in runs if run["kind"] != "taps"),
+        "undecided_bits": sum(run["undecided"] for run in runs if run["kind"] != "taps"),
     }
 
 

@@ -1,4 +1,4 @@
-hipstrobe calibration: swept-edge bin by bisection and one CAL1, CAL2 pair
+hipstrobe calibration: one CAL1, CAL2 pair and the swept-edge bin from a bisected late end and a timed early end
 .include $ROOT/cells/toa_line.spice
 .include $ROOT/cells/hipstrobe.spice
 .include $ROOT/benches/calibration_fixture.spice
@@ -7,7 +7,9 @@ hipstrobe calibration: swept-edge bin by bisection and one CAL1, CAL2 pair
 * and the drawn samplers take most of a nanosecond more to settle. The sources change with
 * alter, since alterparam and reset would expand and parse the netlist again (about 30 s a
 * run). Direct Newton iteration never converges on the line's operating point, so it is
-* skipped for gmin stepping (250 iterations against 650).
+* skipped for gmin stepping (250 iterations against 650). Steps stay within 50 ps: with steps
+* of up to 180 ps the TOA strobe of a late hit at slow left 4 to 8 ps later, as the time-step
+* control let the enable latch's slow regeneration take long steps.
 
 .tran 50p 9n
 
@@ -17,6 +19,13 @@ save v(vddv) v(strobe)
 let k = 0
 while k lt 144
   save v(q$&k)
+  let j = floor(k / 8)
+  let i = k - 8 * j
+  if i eq 7
+    save v(xline.t$&k)
+  else
+    save v(xline.xs{$&j}.t$&i)
+  end
   let k = k + 1
 end
 let supply = @vddv[dc]
@@ -25,43 +34,106 @@ let half = supply / 2
 set half = $&half
 echo vdd $supply > calibration.txt
 
-* SWEPT EDGE BY BISECTION
-* One opening run at each end of the window finds the first sampler that it leaves unpassed.
-* That sampler flips about a bin later, but parity skew stretches alternate bins and the TOA
-* strobe of a late hit leaves up to 20 ps late at slow, so the search starts from a bracket of
-* 1.6 bins estimated from the two openings. Five halvings leave 2.7 ps at tt and 4.2 ps at slow.
+* SWEPT EDGE: THE LATE END BY BISECTION, THE EARLY END BY THE LINE'S OWN DELAY
+* Sampler k passes when the strobe, s(L) after T, comes at least a margin a after its tap
+* crosses half supply, tau_k after the hit at T - L. Its code steps at the lead L_k with
+* L_k + s(L_k) = tau_k + a. Samplers that sit at the same place of their slices (k the same
+* modulo 8) have the same margin, so for two of them
+*   L_e - L_l = tau_e - tau_l - (s(L_e) - s(L_l)).
+* The late end, where the strobe of a late hit leaves later as the enable latch regenerates,
+* is bisected on the first sampler that an opening run at a lead of 0.10 ns leaves unpassed.
+* The early end is the sampler of the same place whose step falls last before a lead of
+* 1.95 ns: its tap delay comes from the CAL2 run, whose edge passes both taps well before its
+* strobe, and its strobe time from one TOA run half a bin beyond that step, where the strobe
+* no longer moves with the lead. That run must then pass the sampler and not two beyond it.
+* Runs: the late opening, CAL1, CAL2, five halvings, the early run.
 * Search state is kept in variables, because vectors made after a transient die with its plot.
 set count = 0
-set early_target = -1
 set late_target = -1
-while $count lt 12
+set cal_estimate = 0
+set cal2_code = 0
+set cal2_plot = none
+while $count lt 9
   if $count eq 0
-    set lead = 1.95e-9
-  end
-  if $count eq 1
+    set kind = late
     set lead = 0.10e-9
   end
+  set move_pulse = 1
+  if $count eq 1
+    set kind = cal1
+    set move_pulse = 0
+    alter vcal1 = $supply
+  end
   if $count eq 2
-    let estimate = 1.85e-9 / ($early_target - $late_target)
-    let early_high = 1.95e-9 + 1.6 * estimate
-    let late_high = 0.10e-9 + 1.6 * estimate
-    set early_low = 1.95e-9
-    set early_high = $&early_high
+    set kind = cal2
+    set move_pulse = 0
+    alter vcal1 = 0
+    alter vcal2 = $supply
+  end
+  if $count eq 3
+    set kind = late
+    alter vcal2 = 0
+    let late_high = 0.10e-9 + 1.6 * $cal_estimate
     set late_low = 0.10e-9
     set late_high = $&late_high
   end
-  if $count ge 2
-    if $count lt 7
-      let next = ($early_low + $early_high) / 2
-    else
+  if $count ge 3
+    if $count lt 8
       let next = ($late_low + $late_high) / 2
+      set lead = $&next
     end
+  end
+  if $count eq 8
+    * EARLY END: taps of the late target's place, timed in the CAL2 run
+    set kind = early
+    setplot $cal2_plot
+    let late_lead = ($late_low + $late_high) / 2
+    let j = floor($late_target / 8)
+    let i = $late_target - 8 * j
+    let late_tap = -1
+    if i eq 7
+      meas tran late_tap when v(xline.t$late_target)=$half cross=1
+    else
+      meas tran late_tap when v(xline.xs{$&j}.t$&i)=$half cross=1
+    end
+    let early_target = -1
+    let early_tap = -1
+    let early_lead = -1
+    let top = $cal2_code - 3
+    if top gt 143
+      let top = 143
+    end
+    let k = $late_target + 8
+    while k le top
+      let j = floor(k / 8)
+      let i = k - 8 * j
+      let tap = -1
+      if i eq 7
+        meas tran tap when v(xline.t$&k)=$half cross=1
+      else
+        meas tran tap when v(xline.xs{$&j}.t$&i)=$half cross=1
+      end
+      let predicted = late_lead + tap - late_tap
+      if predicted le 1.95e-9
+        let early_target = k
+        let early_tap = tap
+        let early_lead = predicted
+      end
+      let k = k + 8
+    end
+    let late_tap_ps = late_tap * 1e12
+    let early_tap_ps = early_tap * 1e12
+    echo taps $late_target $&late_tap_ps $&early_target $&early_tap_ps >> calibration.txt
+    let next = early_lead + 0.5 * $cal_estimate
     set lead = $&next
   end
 
-  let start = 5.96e-9 - $lead
-  let top = 6.04e-9 - $lead
-  alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
+  * PULSE stays where the late opening put it in the CAL runs, which must ignore it
+  if $move_pulse eq 1
+    let start = 5.96e-9 - $lead
+    let top = 6.04e-9 - $lead
+    alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
+  end
   tran 50p 9n
   let last = length(time) - 1
   let codes = vector(144)
@@ -74,15 +146,18 @@ while $count lt 12
   let strobe_at = -1
   meas tran strobe_at when v(strobe)=$half rise=1
   let rise_ps = strobe_at * 1e12
-  let lead_ps = $lead * 1e12
-  let early = ($count eq 0) + ($count ge 2) * ($count lt 7)
-  if early gt 0
-    echo early $&lead_ps $&peak $&rise_ps $&codes >> calibration.txt
-  else
-    echo late $&lead_ps $&peak $&rise_ps $&codes >> calibration.txt
-  end
+  let lead_ps = $lead * 1e12 * $move_pulse
+  echo $kind $&lead_ps $&peak $&rise_ps $&codes >> calibration.txt
 
-  if $count lt 2
+  let ones = 0
+  let k = 0
+  while k lt 144
+    if codes[k] gt $half
+      let ones = ones + 1
+    end
+    let k = k + 1
+  end
+  if $count eq 0
     let first = -1
     let k = 143
     while k ge 0
@@ -91,20 +166,19 @@ while $count lt 12
       end
       let k = k - 1
     end
-    if $count eq 0
-      set early_target = $&first
-    else
-      set late_target = $&first
-    end
-  else
-    if $count lt 7
-      let bit = codes[$early_target]
-      if bit gt $half
-        set early_high = $lead
-      else
-        set early_low = $lead
-      end
-    else
+    set late_target = $&first
+  end
+  if $count eq 1
+    set cal1_code = $&ones
+  end
+  if $count eq 2
+    set cal2_code = $&ones
+    set cal2_plot = $curplot
+    let estimate = 1.5625e-9 / ($cal2_code - $cal1_code)
+    set cal_estimate = $&estimate
+  end
+  if $count ge 3
+    if $count lt 8
       let bit = codes[$late_target]
       if bit gt $half
         set late_high = $lead
@@ -115,30 +189,6 @@ while $count lt 12
   end
   let count = $count + 1
   set count = $&count
-end
-
-* CALIBRATION PAIR
-* PULSE still rises in these runs and must be ignored.
-foreach mode 1 2
-  if $mode eq 1
-    alter vcal1 = $supply
-  else
-    alter vcal1 = 0
-    alter vcal2 = $supply
-  end
-  tran 50p 9n
-  let last = length(time) - 1
-  let codes = vector(144)
-  let k = 0
-  while k lt 144
-    let codes[k] = v(q$&k)[last]
-    let k = k + 1
-  end
-  let peak = vecmax(v(strobe))
-  let strobe_at = -1
-  meas tran strobe_at when v(strobe)=$half rise=1
-  let rise_ps = strobe_at * 1e12
-  echo cal$mode 0 $&peak $&rise_ps $&codes >> calibration.txt
 end
 .endc
 .end

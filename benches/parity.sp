@@ -35,8 +35,8 @@ set valid = $&valid
 * Sampler 4 sees its taps cross high and sampler 3 low. Vectors live in one plot
 * only, so the search state is kept in variables. The first bracket puts the
 * clock between 600 ps before and 120 ps after the crossing of sampler 4's taps,
-* and twelve halvings leave 0.18 ps. Sampler 3 is then searched within 160 ps
-* of sampler 4's offset in eleven halvings (0.16 ps). The strobe is 1 ns wide, the
+* and ten halvings leave 0.7 ps. Sampler 3 is then searched within 160 ps of
+* sampler 4's offset in nine halvings (0.6 ps), so the skew is known to 0.012 bin. The strobe is 1 ns wide, the
 * least that the shaper gives, because the drawn sampler's wiring delays its
 * decision. Q is read after the strobe has fallen, so the latch must also hold
 * through the reset.
@@ -45,11 +45,11 @@ if $valid gt 0
     if $k eq 4
       let low = $cross4 - $buffer - 40e-12 - 600e-12
       let high = low + 720e-12
-      set steps = 12
+      set steps = 10
     else
       let low = $cross3 + $offset4 - $buffer - 40e-12 - 160e-12
       let high = low + 320e-12
-      set steps = 11
+      set steps = 9
     end
     set low = $&low
     set high = $&high

@@ -44,7 +44,9 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 + v(xdut.therm128)=0 v(xdut.therm129)=0 v(xdut.therm130)=0 v(xdut.therm131)=0 v(xdut.therm132)=0 v(xdut.therm133)=0 v(xdut.therm134)=0 v(xdut.therm135)=0
 + v(xdut.therm136)=0 v(xdut.therm137)=0 v(xdut.therm138)=0 v(xdut.therm139)=0 v(xdut.therm140)=0 v(xdut.therm141)=0 v(xdut.therm142)=0 v(xdut.therm143)=0
 
-.tran 0.1n 100n uic
+* Steps up to 1 ns: with VDDV collapsed only the input pins move, and the time-step control
+* shortens the steps at their edges.
+.tran 0.1n 100n 0 1n uic
 
 .control
 save v(vdd) v(xdut.vddv) vdd#branch

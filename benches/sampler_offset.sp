@@ -105,8 +105,8 @@ set valid = $&valid
 * STROBE SEARCH
 * Vectors live in one plot only, so the search state is kept in variables. The
 * bracket puts the clock between 600 ps before and 120 ps after the tap crossing,
-* wide enough for the latency of the drawn sampler, and thirteen halvings leave
-* 0.09 ps. The strobe is 1 ns wide, as in the slice bench, and Q is read after
+* wide enough for the latency of the drawn sampler, and ten halvings leave 0.7 ps,
+* whose rounding (0.2 ps rms) adds under 1% to the fast corner's sigma of 2.7 ps. The strobe is 1 ns wide, as in the slice bench, and Q is read after
 * it has fallen, so the latch must also hold through the reset.
 if $valid gt 0
   let low = $cross - $buffer - 40e-12 - 600e-12
@@ -115,7 +115,7 @@ if $valid gt 0
   set high = $&high
   set start = $&low
   set end = $&high
-  repeat 13
+  repeat 10
     let mid = ($low + $high)/2
     let top = mid + 80e-12
     let fall = mid + 1e-9

@@ -51,7 +51,9 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 + v(xdut.therm128)=0 v(xdut.therm129)=0 v(xdut.therm130)=0 v(xdut.therm131)=0 v(xdut.therm132)=0 v(xdut.therm133)=0 v(xdut.therm134)=0 v(xdut.therm135)=0
 + v(xdut.therm136)=0 v(xdut.therm137)=0 v(xdut.therm138)=0 v(xdut.therm139)=0 v(xdut.therm140)=0 v(xdut.therm141)=0 v(xdut.therm142)=0 v(xdut.therm143)=0
 
-.tran 0.25n {first+113n} uic
+* Steps up to 1 ns where nothing moves; the time-step control shortens them wherever the
+* header, the line or the logic moves.
+.tran 0.25n {first+113n} 0 1n uic
 
 .control
 save v(vdd) v(clk) v(pulse) v(pd) v(xdut.ready) v(xdut.vddv) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) vdd#branch

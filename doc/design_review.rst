@@ -170,13 +170,15 @@ make target whose results are written down.
      - CAL2 - CAL1 is an integer, so the calibration row holds only while the systematic part
        of its error is near zero. At slow it read 24 against 25.01, and the swept bin came
        from a least-squares fit of 16 integer codes on a 130 ps grid.
-     - The bin now comes from bisecting, at each end of the window, the hit lead at which one
-       sampler flips. A phase sweep that delays both CALCLK falls measures e directly. With
+     - The bin now comes from bisecting the hit lead at which one sampler flips near the late
+       end of the window, and from the line's own tap delays for the sampler at the same place
+       of its slice near the early end, so that both ends share one sampler margin. A phase sweep that delays both CALCLK falls measures e directly. With
        the strobe legs matched by construction (V5) e was 0.017 code at tt, against -0.35 on
        the first cut (schematic slice). On the drawn slice e is +0.032 code at tt, -0.036 at
        fast and +0.371 at slow, where the TOA strobe of a late hit leaves 21.8 ps late because
        the enable latch is slow (V2). Open at slow and at the fast crossings.
-     - calibration bench (bisected bin, error_codes at every corner); `make calibration-phase`
+     - calibration bench (swept bin, error_codes at every corner); `make calibration-bisect`
+       (both ends bisected); `make calibration-phase`
        (fractional CAL1 and CAL2 positions, systematic error in codes), results in
        doc/calibration_phase.md
    * - V2

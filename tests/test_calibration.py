@@ -164,3 +164,123 @@ def test_only_the_code_edge_may_still_be_resolving():
     assert sum(bits) == 30 and undecided == 1
     with pytest.raises(tdc.MeasureError):
         calibration.lean_bits([VDD] * 10 + [1.0] + [VDD] * 19 + [0.0] * 114, VDD, "run")
+
+
+# TIMED EARLY END
+# A line whose sampler k steps at the lead L with L + s(L) = TAU0 + k * tap + MARGIN, s(L) being the
+# TOA strobe's time after T, which a late hit may push later. The records follow the bench's order.
+
+TAU0 = -520.0
+MARGIN = 35.0
+STROBE_T = 6000.0
+
+
+def step_lead(k, tap_ps, strobe):
+    """Lead at which sampler k steps, solved by bisection on L + s(L)."""
+    target = TAU0 + k * tap_ps + MARGIN
+    low, high = -5000.0, 5000.0
+    for _ in range(200):
+        mid = (low + high) / 2
+        if mid + strobe(mid) < target:
+            low = mid
+        else:
+            high = mid
+    return (low + high) / 2
+
+
+def timed_bits(lead_ps, tap_ps, strobe):
+    return [VDD if lead_ps + strobe(lead_ps) > TAU0 + k * tap_ps + MARGIN else 0.0 for k in range(tdc.TAPS)]
+
+
+def timed_line(kind, lead_ps, tap_ps, strobe):
+    return line(kind, lead_ps, timed_bits(lead_ps, tap_ps, strobe), strobe_ps=STROBE_T + strobe(lead_ps))
+
+
+def timed_records(tmp_path, tap_ps, strobe, cal1, cal2, taps_line=None, early_shift_codes=0):
+    estimate = 1562.5 / (cal2 - cal1)
+    lines = [f"vdd {VDD}", timed_line("late", 100.0, tap_ps, strobe)]
+    lines.append(line("cal1", 0.0, [VDD if k < cal1 else 0.0 for k in range(tdc.TAPS)]))
+    lines.append(line("cal2", 0.0, [VDD if k < cal2 else 0.0 for k in range(tdc.TAPS)]))
+    late = sum(1 for value in timed_bits(100.0, tap_ps, strobe) if value > 0)
+    low, high = 100.0, 100.0 + 1.6 * estimate
+    for _ in range(5):
+        lead = (low + high) / 2
+        bits = timed_bits(lead, tap_ps, strobe)
+        lines.append(line("late", lead, bits, strobe_ps=STROBE_T + strobe(lead)))
+        if bits[late] > 0:
+            high = lead
+        else:
+            low = lead
+    late_lead = (low + high) / 2
+    # CAL2's edge crosses tap k at 2000 + k * tap: only differences count
+    early = max(k for k in range(late + 8, cal2 - 2, 8) if late_lead + (k - late) * tap_ps <= 1950.0)
+    if taps_line is None:
+        taps_line = f"taps {late} {2000.0 + late * tap_ps!r} {early} {2000.0 + early * tap_ps!r}"
+    lines.append(taps_line)
+    lead = late_lead + (early - late + early_shift_codes) * tap_ps + 0.5 * estimate
+    lines.append(timed_line("early", lead, tap_ps, strobe))
+    path = tmp_path / "calibration.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path), late, early
+
+
+def flat(lead_ps):
+    return 600.0
+
+
+def late_hits_strobe_later(lead_ps):
+    """24 ps later at the window's late end, settled by the middle of the window."""
+    return 600.0 + 24.0 * math.exp(-(lead_ps - 100.0) / 200.0)
+
+
+def test_timed_bin_of_a_flat_strobe_is_the_tap_delay(tmp_path):
+    path, late, early = timed_records(tmp_path, 53.0, flat, 36, 65)
+    result = calibration.figures(calibration.read_runs(path))
+    assert result["bin_ps"] == pytest.approx(53.0, abs=0.1)
+    assert result["cal_difference_codes"] == 29
+    assert result["error_codes"] == pytest.approx(abs(29 - 1562.5 / 53.0), abs=0.01)
+    assert early - late >= 24
+
+
+def test_timed_bin_follows_a_strobe_that_leaves_later_for_late_hits(tmp_path):
+    path, late, early = timed_records(tmp_path, 53.0, late_hits_strobe_later, 36, 65)
+    result = calibration.figures(calibration.read_runs(path))
+    swept = (step_lead(early, 53.0, late_hits_strobe_later) - step_lead(late, 53.0, late_hits_strobe_later)) / (early - late)
+    # the strobe's lateness stretches the swept bin by about 0.6 ps: a wrong sign would miss by twice that
+    assert swept - 53.0 > 0.5
+    assert result["bin_ps"] == pytest.approx(swept, abs=0.15)
+    assert result["offset_ps"] == pytest.approx((late + 1) * result["bin_ps"] - step_lead(late, 53.0, late_hits_strobe_later),
+                                                abs=calibration.BRACKET_LIMIT_PS / 2)
+
+
+def test_timed_bin_of_a_fast_line_is_not_halved(tmp_path):
+    slow = calibration.figures(calibration.read_runs(timed_records(tmp_path, 80.0, flat, 22, 41)[0]))
+    fast = calibration.figures(calibration.read_runs(timed_records(tmp_path, 40.0, flat, 39, 78)[0]))
+    assert slow["bin_ps"] == pytest.approx(80.0, abs=0.15)
+    assert fast["bin_ps"] == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("bad", ["taps 23 3219.0 15 2795.0", "taps 23 3219.0 54 4862.0", "taps 23 3219.0 55 0.5",
+                                 "taps 23 3219.0 55", "taps 23 x 55 4915.0", "taps 23.5 3219.0 55 4915.0",
+                                 "taps 24 3272.0 56 4968.0"])
+def test_timed_taps_that_do_not_fit_fail(tmp_path, bad):
+    path, late, early = timed_records(tmp_path, 53.0, flat, 36, 65, taps_line=bad)
+    assert late == 23
+    with pytest.raises(tdc.MeasureError):
+        calibration.figures(calibration.read_runs(path))
+
+
+def test_early_run_far_from_its_predicted_step_fails(tmp_path):
+    path, _, _ = timed_records(tmp_path, 53.0, flat, 36, 65, early_shift_codes=3)
+    with pytest.raises(tdc.MeasureError):
+        calibration.figures(calibration.read_runs(path))
+
+
+def test_missing_taps_line_or_early_run_fails(tmp_path):
+    path, _, _ = timed_records(tmp_path, 53.0, flat, 36, 65)
+    for missing in ("taps", "early"):
+        lines = [text for text in open(path).read().splitlines() if not text.startswith(missing)]
+        other = tmp_path / f"without_{missing}.txt"
+        other.write_text("\n".join(lines) + "\n")
+        with pytest.raises(tdc.MeasureError):
+            calibration.figures(calibration.read_runs(str(other)))

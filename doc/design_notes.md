@@ -219,10 +219,46 @@ Figures name the bench and corner that showed them.
   35 and 64. The pair's run took 179 s with ngspice's own steps, 208 s at 20 ps, 290 s at 10 ps
   and 477 s at 5 ps (spans of the run folders, one thread each). Whether 5 ps has converged is
   not known. Open.
+- **ngspice's own steps run the line about 1% slow.** One TOA transient of the calibration
+  fixture at tt (lead 1.95 ns, one thread, the sign-off's options) put the edge's crossing at
+  tap 71 3.483 ns after tap 7 with ngspice's own steps (458 time points, 76 CPU seconds),
+  3.461 with `reltol=3e-4` (702, 113 s), 3.456 with steps of at most 10 ps (955, 141 s), 3.453
+  with `reltol=1e-4` (1,107, 145 s), 3.450 with 5 ps (1,855, 212 s) and 3.448 with 2 ps
+  (4,557, 481 s), and passed 57 taps against 58 with every finer setting. `trtol=7` put it at
+  3.618 ns and Gear integration at 3.500, and `newtrunc` changed nothing. The error is mostly
+  common to the bin and the CAL codes, which is why the row holds at slow and fast, but the
+  sign-off's budget has no room for the factor of two that `reltol=1e-4` costs on every
+  whole-line run.
 - **TOA strobe moved with the hit.** In the calibration records the TOA strobe of a hit at a
   lead of 0.10 ns left 6 to 13 ps later than that of a hit at 1.95 ns (tt, shaper with the
   mode-set release). The late end of the window is then read with a late strobe, which bends
   the transfer curve there. The bench prints the spread (toa_strobe_spread_ps).
+
+- **Bisection at both ends cost 14 whole-line runs a corner.** The calibration bench was 51
+  of the 141 CPU minutes of the first clean-clone sign-off (three corners). It now bisects only
+  the late end of the window, where the TOA strobe of a late hit leaves later and the code curve
+  bends, and times the early end: samplers at the same place of their slices (k the same modulo
+  8) have the same margin a, and sampler k steps at the lead L with L + s(L) = tau_k + a, so the
+  early end's step follows from the CAL2 run's crossings of the two taps and from one TOA run's
+  strobe time. The early run must pass the predicted sampler and not two beyond it, or the
+  bench fails. Nine runs instead of fourteen: 10.2 CPU minutes at tt against 15.1 (GNU time
+  around `signoff sim`, two whole-line runs on the machine at once). `make calibration-bisect`
+  keeps the bench that bisects both ends.
+- **The bin bisected at both ends mixed places in the slice.** Its two samplers sat at
+  different places of their slices (tt 57 and 23, places 1 and 7; slow 46 and 24, places 6 and
+  0; fast 67 and 22, places 3 and 6: the clean-clone records), whose margins differ by the parity
+  skew and by tap 7's clamp and third finger, and that difference spread over the 22 to 45 codes
+  between them. At slow sampler 46 stepped at 1985.7 ps where the timed bench's tap delays put
+  it 16 ps later, so the bisected bin (80.08 ps) was 1.2% short of the timed one (81.06 ps,
+  samplers 24 and 40, both at place 0). The timed bin reads 53.83 ps at tt (53.69 bisected) and
+  41.28 ps at fast (41.20). The calibration row then reads 1.02 codes at tt (CAL2 - CAL1 = 28
+  against 29.02, still missed), 0.28 at slow and 0.15 at fast (`signoff sim` of the calibration
+  bench at each corner).
+- **Long steps moved the late strobe at slow.** With steps of up to 180 ps in the quiet
+  stretches the TOA strobe of a hit at a lead of about 0.2 ns left 4 to 8 ps later at slow than
+  with 50 ps steps, and sampler 24 stepped at 204.9 ps against 221.3 ps, since the time-step
+  control let the enable latch's slow regeneration take long steps. The calibration bench keeps
+  steps of at most 50 ps.
 
 ## Benches
 
@@ -281,5 +317,14 @@ Figures name the bench and corner that showed them.
   tt took 16.4 CPU minutes against 25.2, and a 1 ns maximum step in its quiet stretches took it
   to 11.8 (GNU time around `signoff sim`, tt). The longer step moved the idle power by 0.5 uW
   (16.4 against 16.0 uW), no code, and the TOA error by under 0.001 LSB.
+- **Sign-off over its CPU budget.** The clean-clone sign-offs took 124 and 141 CPU minutes
+  against 90. Besides the calibration bench (above): the macro bench lost its idle period
+  between hits A and B, whose pulse 3 ns after T the shaper bench already holds at every corner
+  (3,808 time points at tt against 3,987, same figures to 0.1 uW and 0.001 LSB); the wake-up
+  and power-down benches take steps of up to 1 ns where nothing moves (power-down at fast 86
+  CPU seconds, 0.0094 uA against 0.0093; wake-up at slow 310 CPU seconds, 92.3 ns as before);
+  the sampler-offset search stops at 0.7 ps (ten halvings, not thirteen) and the parity search
+  at 0.7 and 0.6 ps (ten and nine, not twelve and eleven). Runs: `signoff sim` of each bench
+  at the named corner, GNU time.
 - **Runs killed for memory, again.** Five whole-line runs at once on 23 GB made the kernel kill
   two of them. Parallel runs stay limited by memory, at most four whole-line runs.
