@@ -210,7 +210,12 @@ make target whose results are written down.
        stops once sampled instead of travelling to the end of the line and back, and the macro
        bench steps up to 1 ns where nothing moves: the macro went from 25.2 to 11.8 CPU
        minutes a run at tt. The clean-clone `.ci/run` took 141 CPU minutes (GNU time), 50 of
-       them in the calibration bench. Open.
+       them in the calibration bench. The calibration bench now bisects only the late end and
+       times the early end from the line's own delay (nine transients a corner, not fourteen),
+       the macro bench has 11 periods, the wake-up and power-down benches take steps of up to
+       1 ns where nothing moves, and the offset and parity searches stop at 0.7 ps: the
+       clean-clone `.ci/run` on commit "Calibration bench: late end bisected, early end timed
+       from the line's own delay" took 111 CPU minutes, 45 of them in the macro bench. Open.
      - CPU minutes of every bench in the README, from the sign-off's own logs
    * - V5
      - medium

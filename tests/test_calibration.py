@@ -284,3 +284,17 @@ def test_missing_taps_line_or_early_run_fails(tmp_path):
         other.write_text("\n".join(lines) + "\n")
         with pytest.raises(tdc.MeasureError):
             calibration.figures(calibration.read_runs(str(other)))
+
+
+def test_timed_bin_ignores_the_order_of_the_halvings(tmp_path):
+    path, _, _ = timed_records(tmp_path, 53.0, late_hits_strobe_later, 36, 65)
+    forward = calibration.figures(calibration.read_runs(path))
+    lines = open(path).read().splitlines()
+    halvings = [index for index, text in enumerate(lines) if text.startswith("late")][1:]
+    for index, text in zip(halvings, [lines[index] for index in reversed(halvings)]):
+        lines[index] = text
+    other = tmp_path / "reversed.txt"
+    other.write_text("\n".join(lines) + "\n")
+    backward = calibration.figures(calibration.read_runs(str(other)))
+    assert backward["bin_ps"] == pytest.approx(forward["bin_ps"])
+    assert backward["offset_ps"] == pytest.approx(forward["offset_ps"])

@@ -30,19 +30,18 @@ Every figure below is from ngspice. "extracted" means that the figure's bench he
 slice's extraction (capacitance only), "schematic" that every block in it was simulated from its
 schematic with junction areas and estimated wire loads. The runs are `signoff sim
 signoff/hipstrobe.toml BENCH --corner C` and the whole `signoff run` of `.ci/run` on a clean
-clone with an empty HOME, on commit "Calibration phase sweep on the drawn slice at tt, slow and
-fast", which holds the blocks of this commit; every figure of this table is from that run. Its
-verdict was SIGNOFF FAIL, since the calibration row missed at tt, which was not yet in
-signoff/pending; with the row listed there, a second clean-clone run gave the same figures and
-SIGNOFF OPEN (Benches, below).
+clone with an empty HOME and ../shared beside it, on commit "Calibration bench: late end
+bisected, early end timed from the line's own delay", which holds the blocks of this commit;
+every figure of this table is from that run. Its verdicts were SIGNOFF OPEN (hipstrobe) and
+SIGNOFF PASS (slice), exit 0 (Benches, below).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 53.2 / 53.2 / 53.4 ps | 80.2 / 78.2 / 76.5 ps | 40.0 / 40.4 / 40.9 ps | extracted |
 | bin_floor (project row) | at least 19 ps | 53.2 ps | 76.5 ps | 40.0 ps | extracted |
 | line_reset: LRST to the slice at rest, -20 / 27 / 85 C (project row) | at most 1000 ps | 468 / 473 / 482 ps | 711 / 703 / 700 ps | 348 / 353 / 361 ps | extracted |
-| sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.079 | 0.095 | 0.068 | schematic |
-| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 1.10, missed | 0.51 | 0.08 | extracted |
+| sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.078 | 0.096 | 0.069 | schematic |
+| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 1.02, missed | 0.28 | 0.15 | extracted |
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 39 codes | extracted |
 | function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.08 | 0.84 | 0.32 | extracted |
 | toa_absolute: TOA_PS against the edge time, worst of three hits (project row) | at most 1.5 LSB | 0.56 | 0.67 | 0.70 | extracted |
@@ -53,27 +52,30 @@ SIGNOFF OPEN (Benches, below).
 | narrowest strobe (project row) | at least 1 ns | 1.84 ns | 3.13 ns | 1.26 ns | schematic |
 | second-rise flop margin (project row) | at least 100 ps | 240 ps | 352 ps | 188 ps | schematic |
 | launches without a hit (project row) | 0 | 0 | 0 | 0 | schematic |
-| parity skew of the sampler thresholds (project row) | within 0.1 bin | 0.072 | 0.163, missed | -0.055 | extracted |
+| parity skew of the sampler thresholds (project row) | within 0.1 bin | 0.076 | 0.160, missed | -0.069 | extracted |
 | runts at the enable latch's balance point (project row) | 0 | | 0 | | schematic |
 | d2 in enable-latch time constants (project row) | at least 10 | | 2.6, missed | | schematic |
 | DNL, INL (model); model agreement; logic bench, reset, slack, routing | | not built | | | |
 
-The calibration row read CAL2 - CAL1 = 28 at tt against 29.10 for the bisected bin of 53.69 ps,
-after reading 29 (0.06 code) on the same blocks with the first sizing of the gate that drives
-LRST. The phase sweep (doc/calibration_phase.md) puts the systematic error at +0.032 code at tt,
-+0.371 at slow and -0.036 at fast, but one CAL pair reads 35 and 64 with ngspice's own time
-steps and 36 and 65 with steps of at most 5 ps, so the bench's single strobe phase sits inside
-the simulation's error at tt (design notes). The TOA strobe of a hit at the late end of the window leaves 13 ps
-(tt) to 22 ps (slow) later than that of an early hit, which bends the transfer curve there and
+The calibration row read CAL2 - CAL1 = 28 at tt against 29.02 for the swept bin of 53.83 ps.
+The swept bin is bisected at the late end of the window and timed at the early end from the
+line's own tap delays, for a sampler at the same place of its slice, so that both ends share
+one sampler margin; the bin bisected at both ends (`make calibration-bisect`) mixed two places
+of the slice and read 1.2% short at slow. The phase sweep (doc/calibration_phase.md, against the
+bin bisected at both ends) puts the systematic error at +0.032 code at tt, +0.371 at slow and
+-0.036 at fast, but one CAL pair reads 35 and 64 with ngspice's own time steps and 36 and 65
+with steps of at most 5 ps, so the bench's single strobe phase sits inside the simulation's
+error at tt (design notes). The TOA strobe of a hit at the late end of the window leaves 13 ps
+(tt) to 18 ps (slow) later than that of an early hit, which bends the transfer curve there and
 is most of the error at slow.
 
 Other figures of the same runs:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| macro bench: idle power / energy of a hit and its two calibrations | 15.2 uW / 194 pJ | 14.6 uW / 152 pJ | 108.6 uW / 243 pJ |
-| calibration bench: bisected bin | 53.69 ps | 80.08 ps | 41.20 ps |
-| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1563.3 ps / 13 ps | 1560.4 ps / 22 ps | 1562.4 ps / 1.5 ps |
+| macro bench: idle power / energy of a hit and its two calibrations | 15.3 uW / 194 pJ | 13.9 uW / 153 pJ | 108.6 uW / 243 pJ |
+| calibration bench: swept bin (late end bisected, early end timed) / samplers of its two ends | 53.83 ps / 23, 55 | 81.06 ps / 24, 40 | 41.28 ps / 22, 62 |
+| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1562.9 ps / 13 ps | 1561.1 ps / 18 ps | 1562.4 ps / 1.5 ps |
 | wakeup bench: READY after PD falls / VDDV droop at a strobe | | 31.6 ns / 138 mV | |
 | shaper bench: strobe offset / idle energy a period | 563 ps / 119 fJ | 882 ps / 92 fJ | 415 ps / 231 fJ |
 | shaper bench: CLK and CALCLK leg mismatch | 3.3 ps | 2.3 ps | 3.5 ps |
@@ -87,10 +89,13 @@ idle power is 109 uW, most of it leakage of the transistors on VDDV at 85 C. No 
 
 These are budgets of the architecture, not rows of the specification.
 
-- The sign-off costs 124 to 141 CPU minutes against 90 (two clean-clone runs, below). The whole-line benches
-  cost 4 to 18 CPU minutes a run, because every transient point evaluates about 7,000 drawn
-  devices, and each run holds about 6 GB, so only three fit at once on 24 GB. The calibration
-  bench alone, 14 transients of the whole line at each corner, costs about 50 of them.
+- The sign-off costs 111 CPU minutes against 90 (the clean-clone `.ci/run` named above; 124 and
+  141 in the two runs before it). The whole-line benches cost 3 to 16 CPU minutes a run,
+  because every transient point evaluates about 7,000 drawn devices, and each run holds about
+  6 GB, so only three fit at once on 24 GB. Three whole-line runs at once also slow each other:
+  the macro at tt took 15.4 minutes in the sign-off against 11.8 alone, and the wake-up bench
+  7.8 against 5.2. The macro bench, three runs of 11 periods, is now 45 of the 111 minutes and
+  the calibration bench, nine transients of the whole line at each corner, 27.
 - VDDV droops 138 mV at a strobe at slow against 50 mV, since a strobe now draws about twice
   the charge of the first cut.
 - READY comes 31.6 ns after PD at slow in the whole circuit against 20 ns, because the header's
@@ -110,28 +115,31 @@ memory is GNU time's, around `signoff sim` of one run.
 
 | bench | what it runs | runs in CI | time a run (all runs) | peak memory |
 |---|---|---|---|---|
-| slice | three drawn slices, one edge, mean tap delay, then the line reset | 9, and 9 in signoff/slice.toml | 0.3 min (2.5 min) | 1.0 GB |
-| parity | the same slices, bisected strobe on one sampler of each parity | 3 | 2.1 min (6.3 min); 1.4 CPU min alone | 1.0 GB |
-| sampler_offset | one sampler between two taps, bisected strobe | 60 | 0.2 min (11.4 min) | 0.2 GB |
-| shaper | edge shaper with its loads, 13 periods with the mode pins early and late | 3 | 1.0 min (3.1 min) | 0.2 GB |
-| header | power header with a lumped macro load | 3, and 3 for the planted fault | 0.6 min (1.8 min) | 0.2 GB |
-| enable_latch | shaper with its strobe load, hit bisected to the enable latch's balance point | 1 | 2.9 min | 0.2 GB |
-| calibration | shaper and line, 12 bisecting TOA runs and one CAL1, CAL2 pair | 3 | 16.9 min (50.8 min); 15.1 CPU min alone at tt | 6.0 GB |
-| cal_pair | shaper and line, one CAL1, CAL2 pair from rest | 1 | 3.7 min | 5.9 GB |
-| macro | whole circuit from power-down, 12 periods, hits at leads of 2.0, 1.0 and 0.05 ns | 3 | 14.4 min (43.1 min); 11.8 CPU min alone at tt | 6.2 GB |
-| wakeup | whole circuit, PD released at the worst phase | 1 | 6.5 min | 6.1 GB |
-| powerdown | whole circuit in power-down | 1 | 2.9 min | 4.4 GB |
+| slice | three drawn slices, one edge, mean tap delay, then the line reset | 9, and 9 in signoff/slice.toml | 0.2 min (2.1 min) | 1.0 GB |
+| parity | the same slices, bisected strobe on one sampler of each parity | 3 | 1.3 min (4.0 min) | 1.0 GB |
+| sampler_offset | one sampler between two taps, bisected strobe | 60 | 0.14 min (8.2 min) | 0.2 GB |
+| shaper | edge shaper with its loads, 13 periods with the mode pins early and late | 3 | 0.8 min (2.3 min) | 0.2 GB |
+| header | power header with a lumped macro load | 3, and 3 for the planted fault | 0.4 min (1.3 min) | 0.2 GB |
+| enable_latch | shaper with its strobe load, hit bisected to the enable latch's balance point | 1 | 2.6 min | 0.2 GB |
+| calibration | shaper and line: a late opening run, CAL1, CAL2, five halvings at the late end, one early run | 3 | 8.9 min (26.8 min); 10.2 CPU min at tt with two whole-line runs at once | 6.0 GB |
+| cal_pair | shaper and line, one CAL1, CAL2 pair from rest | 1 | 3.1 min | 5.9 GB |
+| macro | whole circuit from power-down, 11 periods, hits at leads of 2.0, 1.0 and 0.05 ns | 3 | 14.8 min (44.5 min); 11.8 CPU min alone at tt (12 periods) | 6.2 GB |
+| wakeup | whole circuit, PD released at the worst phase | 1 | 7.8 min; 5.2 CPU min with two other whole-line runs | 6.1 GB |
+| powerdown | whole circuit in power-down | 1 | 1.9 min; 1.4 CPU min with two other whole-line runs | 4.4 GB |
+| calibration_bisect | shaper and line, both ends of the window bisected (`make calibration-bisect`) | outside CI | about 15 min a corner (the former calibration bench) | 6.0 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift | outside CI | about 16 min | 5.9 GB |
 
-"Alone" is GNU time's CPU time of one `signoff sim` on an otherwise idle machine. In the
-clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 137 CPU minutes and
-47 minutes of wall time with three runs at a time, peak 6.2 GB a run, `signoff run
-signoff/slice.toml` 4.3 CPU minutes and 1.6 minutes of wall time, and the whole `.ci/run` 141
-CPU minutes and 49 minutes of wall time (GNU time). A second clean-clone `.ci/run`, with
-../shared beside the clone and on commit "Comments of the line reset clamp and its driver", gave
-the same figures and verdicts SIGNOFF OPEN (hipstrobe) and SIGNOFF PASS (slice), exit 0, in 124
-CPU minutes (hipstrobe 121, slice 2.9) and 43 minutes of wall time. The line reset clamp took the macro from
-25.2 to 16.4 CPU minutes a run at tt, and a 1 ns maximum step in its quiet stretches to 11.8.
+"Alone" is GNU time's CPU time of one `signoff sim` on an otherwise idle machine; the other
+CPU figures after a semicolon are GNU time's around `signoff sim` with the named load. In the
+clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 107 CPU minutes and
+37 minutes of wall time with three runs at a time, peak 6.2 GB a run, `signoff run
+signoff/slice.toml` 4.2 CPU minutes and 1.6 minutes of wall time, and the whole `.ci/run` 111
+CPU minutes and 39 minutes of wall time (GNU time). The two clean-clone runs before it, on
+commits "Calibration phase sweep on the drawn slice at tt, slow and fast" and "Comments of the
+line reset clamp and its driver", took 141 and 124 CPU minutes, with the calibration bench
+bisecting both ends (50.8 minutes) and the macro bench at 12 periods (43.1). The line reset
+clamp took the macro from 25.2 to 16.4 CPU minutes a run at tt, and a 1 ns maximum step in its
+quiet stretches to 11.8.
 ## Blocks
 
 | block | file | made of | contents |
