@@ -44,8 +44,8 @@ echo vdd $supply > calibration.txt
 * is bisected on the first sampler that an opening run at a lead of 0.10 ns leaves unpassed.
 * The early end is the sampler of the same place whose step falls last before a lead of
 * 1.95 ns: its tap delay comes from the CAL2 run, whose edge passes both taps well before its
-* strobe, and its strobe time from one TOA run half a bin beyond that step, where the strobe
-* no longer moves with the lead. That run must then pass the sampler and not two beyond it.
+* strobe, and its strobe time from one TOA run half a bin beyond that step, where the strobe moves far less
+* with the lead than at the late end. That run must then pass the sampler and not two beyond it.
 * Runs: the late opening, CAL1, CAL2, five halvings, the early run.
 * Search state is kept in variables, because vectors made after a transient die with its plot.
 set count = 0
