@@ -41,8 +41,8 @@ signoff: all
 
 # SWEEPS OUTSIDE CI
 # Their figures are written down in doc/crossings.md and doc/calibration_phase.md.
-# calibration-bisect bisects both ends of the swept edge, against which the sign-off's
-# calibration bench, bisected at the late end and timed at the early end, was compared.
+# calibration-bisect bisects both ends of the swept edge, as the sign-off's calibration bench
+# did before it was bisected at the late end and timed at the early end (design notes).
 crossings: all
 	scripts/crossings.sh build/crossings parity sampler_offset shaper header enable_latch
 

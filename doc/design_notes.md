@@ -320,11 +320,16 @@ Figures name the bench and corner that showed them.
 - **Sign-off over its CPU budget.** The clean-clone sign-offs took 124 and 141 CPU minutes
   against 90. Besides the calibration bench (above): the macro bench lost its idle period
   between hits A and B, whose pulse 3 ns after T the shaper bench already holds at every corner
-  (3,808 time points at tt against 3,987, same figures to 0.1 uW and 0.001 LSB); the wake-up
+  (3,808 time points at tt against 3,987, same figures to 0.1 uW and 0.001 LSB). The pulse held
+  across hit A's CAL2-to-TOA change now falls 2.5 ns after the CLK fall instead of 3.5 ns, so
+  that hit B's energy window, from 9 ns before its CLK rise, holds no other pulse edge; when
+  the line reset is released after that fall was not measured in the macro bench. The wake-up
   and power-down benches take steps of up to 1 ns where nothing moves (power-down at fast 86
   CPU seconds, 0.0094 uA against 0.0093; wake-up at slow 310 CPU seconds, 92.3 ns as before);
   the sampler-offset search stops at 0.7 ps (ten halvings, not thirteen) and the parity search
   at 0.7 and 0.6 ps (ten and nine, not twelve and eleven). Runs: `signoff sim` of each bench
-  at the named corner, GNU time.
+  at the named corner, GNU time. The next clean-clone `.ci/run` took 111 CPU minutes, still
+  over: the macro bench took 44.5 of them (15.4 minutes at tt against 11.8 alone, as three
+  whole-line runs at once slow each other) and the calibration bench 26.8. Open.
 - **Runs killed for memory, again.** Five whole-line runs at once on 23 GB made the kernel kill
   two of them. Parallel runs stay limited by memory, at most four whole-line runs.
