@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tdc_measure as tdc
 
-KINDS = ("early", "late", "cal1", "cal2")
+KINDS = ("early", "late", "cal1", "cal2", "taps")
 BRACKET_LIMIT_PS = 5.0
 
 
@@ -39,7 +39,7 @@ def read_runs(path, kinds=KINDS):
         raise tdc.MeasureError(f"{path} gives a supply that is not a number")
     runs = []
     for number, fields in enumerate(lines[1:], start=2):
-        if fields[0] == "taps":
+        if fields[0] == "taps" and "taps" in kinds:
             runs.append(read_taps(fields, f"{path} line {number}"))
             continue
         if len(fields) != 4 + tdc.TAPS or fields[0] not in kinds:

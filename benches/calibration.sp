@@ -36,16 +36,16 @@ echo vdd $supply > calibration.txt
 
 * SWEPT EDGE: THE LATE END BY BISECTION, THE EARLY END BY THE LINE'S OWN DELAY
 * Sampler k passes when the strobe, s(L) after T, comes at least a margin a after its tap
-* crosses half supply, tau_k after the hit at T - L. Its code steps at the lead L_k with
+* crosses half supply, tau_k after the hit at T - L. Its code steps at the hit lead L_k with
 * L_k + s(L_k) = tau_k + a. Samplers that sit at the same place of their slices (k the same
 * modulo 8) have the same margin, so for two of them
 *   L_e - L_l = tau_e - tau_l - (s(L_e) - s(L_l)).
 * The late end, where the strobe of a late hit leaves later as the enable latch regenerates,
-* is bisected on the first sampler that an opening run at a lead of 0.10 ns leaves unpassed.
-* The early end is the sampler of the same place whose step falls last before a lead of
+* is bisected on the first sampler that an opening run at a hit lead of 0.10 ns leaves unpassed.
+* The early end is the sampler of the same place whose step falls last before a hit lead of
 * 1.95 ns: its tap delay comes from the CAL2 run, whose edge passes both taps well before its
 * strobe, and its strobe time from one TOA run half a bin beyond that step, where the strobe moves far less
-* with the lead than at the late end. That run must then pass the sampler and not two beyond it.
+* with the hit lead than at the late end. That run must then pass the sampler and not two beyond it.
 * Runs: the late opening, CAL1, CAL2, five halvings, the early run.
 * Search state is kept in variables, because vectors made after a transient die with its plot.
 set count = 0
@@ -88,22 +88,15 @@ while $count lt 9
     set kind = early
     setplot $cal2_plot
     let late_lead = ($late_low + $late_high) / 2
-    let j = floor($late_target / 8)
-    let i = $late_target - 8 * j
-    let late_tap = -1
-    if i eq 7
-      meas tran late_tap when v(xline.t$late_target)=$half cross=1
-    else
-      meas tran late_tap when v(xline.xs{$&j}.t$&i)=$half cross=1
-    end
-    let early_target = -1
-    let early_tap = -1
-    let early_lead = -1
     let top = $cal2_code - 3
     if top gt 143
       let top = 143
     end
-    let k = $late_target + 8
+    let late_tap = -1
+    let early_target = -1
+    let early_tap = -1
+    let early_lead = -1
+    let k = $late_target
     while k le top
       let j = floor(k / 8)
       let i = k - 8 * j
@@ -113,11 +106,15 @@ while $count lt 9
       else
         meas tran tap when v(xline.xs{$&j}.t$&i)=$half cross=1
       end
-      let predicted = late_lead + tap - late_tap
-      if predicted le 1.95e-9
-        let early_target = k
-        let early_tap = tap
-        let early_lead = predicted
+      if k eq $late_target
+        let late_tap = tap
+      else
+        let predicted = late_lead + tap - late_tap
+        if predicted le 1.95e-9
+          let early_target = k
+          let early_tap = tap
+          let early_lead = predicted
+        end
       end
       let k = k + 8
     end

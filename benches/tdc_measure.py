@@ -227,7 +227,7 @@ def require_leads(hits, leads_ps, tolerance_ps=50.0):
     """Fails unless every lead in leads_ps has a measured hit within tolerance_ps."""
     for lead in leads_ps:
         if not any(abs(hit["lead_ps"] - lead) <= tolerance_ps for hit in hits):
-            raise MeasureError(f"no measured hit at a lead of {lead:.0f} ps")
+            raise MeasureError(f"no measured hit {lead:.0f} ps before T")
 
 
 def quiet_hit(hits, pulse_edges, before_s, length_s):

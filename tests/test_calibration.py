@@ -167,7 +167,7 @@ def test_only_the_code_edge_may_still_be_resolving():
 
 
 # TIMED EARLY END
-# A line whose sampler k steps at the lead L with L + s(L) = TAU0 + k * tap + MARGIN, s(L) being the
+# A line whose sampler k steps at the hit lead L with L + s(L) = TAU0 + k * tap + MARGIN, s(L) being the
 # TOA strobe's time after T, which a late hit may push later. The records follow the bench's order.
 
 TAU0 = -520.0
@@ -298,3 +298,9 @@ def test_timed_bin_ignores_the_order_of_the_halvings(tmp_path):
     backward = calibration.figures(calibration.read_runs(str(other)))
     assert backward["bin_ps"] == pytest.approx(forward["bin_ps"])
     assert backward["offset_ps"] == pytest.approx(forward["offset_ps"])
+
+
+def test_timed_taps_are_refused_where_no_swept_edge_is_read(tmp_path):
+    path, _, _ = timed_records(tmp_path, 53.0, flat, 36, 65)
+    with pytest.raises(tdc.MeasureError):
+        calibration.read_runs(path, kinds=("late", "early", "cal1", "cal2"))

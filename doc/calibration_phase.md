@@ -29,8 +29,8 @@ directly, outside CI, with `make calibration-phase`.
 
 In the first cut, a third of the strobe phases would have missed the row at tt. With the
 strobe legs matched by construction the error fell below 0.02 code at tt, and the strobes
-leave the shaper 1562.58 ps apart. The same records show the TOA strobe of a hit at a lead of
-0.10 ns leaving 13 ps later than that of a hit at 1.95 ns, which the calibration bench now
+leave the shaper 1562.58 ps apart. The same records show the TOA strobe of a hit 0.10 ns
+before T leaving 13 ps later than that of a hit 1.95 ns before T, which the calibration bench now
 prints as toa_strobe_spread_ps.
 
 On the drawn slice the error is under 0.04 code at tt and fast, but +0.371 code at slow, so at

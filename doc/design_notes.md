@@ -238,7 +238,7 @@ Figures name the bench and corner that showed them.
   of the 141 CPU minutes of the first clean-clone sign-off (three corners). It now bisects only
   the late end of the window, where the TOA strobe of a late hit leaves later and the code curve
   bends, and times the early end: samplers at the same place of their slices (k the same modulo
-  8) have the same margin a, and sampler k steps at the lead L with L + s(L) = tau_k + a, so the
+  8) have the same margin a, and sampler k steps at the hit lead L with L + s(L) = tau_k + a, so the
   early end's step follows from the CAL2 run's crossings of the two taps and from one TOA run's
   strobe time. The early run must pass the predicted sampler and not two beyond it, or the
   bench fails. Nine runs instead of fourteen: 10.2 CPU minutes at tt against 15.1 (GNU time
@@ -255,7 +255,7 @@ Figures name the bench and corner that showed them.
   against 29.02, still missed), 0.28 at slow and 0.15 at fast (`signoff sim` of the calibration
   bench at each corner).
 - **Long steps moved the late strobe at slow.** With steps of up to 180 ps in the quiet
-  stretches the TOA strobe of a hit at a lead of about 0.2 ns left 4 to 8 ps later at slow than
+  stretches the TOA strobe of a hit about 0.2 ns before T left 4 to 8 ps later at slow than
   with 50 ps steps, and sampler 24 stepped at 204.9 ps against 221.3 ps, since the time-step
   control let the enable latch's slow regeneration take long steps. The calibration bench keeps
   steps of at most 50 ps.
