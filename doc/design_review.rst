@@ -215,7 +215,8 @@ make target whose results are written down.
        the macro bench has 11 periods, the wake-up and power-down benches take steps of up to
        1 ns where nothing moves, and the offset and parity searches stop at 0.7 ps: the
        clean-clone `.ci/run` on commit "Calibration bench: late end bisected, early end timed
-       from the line's own delay" took 111 CPU minutes, 45 of them in the macro bench. Open.
+       from the line's own delay" took 111 CPU minutes, 45 of them in the macro bench, and a
+       second one of the same benches 103. Open.
      - CPU minutes of every bench in the README, from the sign-off's own logs
    * - V5
      - medium

@@ -89,13 +89,13 @@ idle power is 109 uW, most of it leakage of the transistors on VDDV at 85 C. No 
 
 These are budgets of the architecture, not rows of the specification.
 
-- The sign-off costs 111 CPU minutes against 90 (the clean-clone `.ci/run` named above; 124 and
-  141 in the two runs before it). The whole-line benches cost 3 to 16 CPU minutes a run,
+- The sign-off costs 103 to 111 CPU minutes against 90 (two clean-clone `.ci/run`s of the same
+  benches, below; 124 and 141 in the two runs before them). The whole-line benches cost 3 to 16 CPU minutes a run,
   because every transient point evaluates about 7,000 drawn devices, and each run holds about
   6 GB, so only three fit at once on 24 GB. Three whole-line runs at once also slow each other:
   the macro at tt took 15.4 minutes in the sign-off against 11.8 alone, and the wake-up bench
-  7.8 against 5.2. The macro bench, three runs of 11 periods, is now 45 of the 111 minutes and
-  the calibration bench, nine transients of the whole line at each corner, 27.
+  7.8 against 5.2. The macro bench, three runs of 11 periods, is now 37 to 45 of those minutes
+  and the calibration bench, nine transients of the whole line at each corner, 27 to 29.
 - VDDV droops 138 mV at a strobe at slow against 50 mV, since a strobe now draws about twice
   the charge of the first cut.
 - READY comes 31.6 ns after PD at slow in the whole circuit against 20 ns, because the header's
@@ -134,7 +134,13 @@ CPU figures after a semicolon are GNU time's around `signoff sim` with the named
 clean-clone `.ci/run` named above, `signoff run signoff/hipstrobe.toml` took 107 CPU minutes and
 37 minutes of wall time with three runs at a time, peak 6.2 GB a run, `signoff run
 signoff/slice.toml` 4.2 CPU minutes and 1.6 minutes of wall time, and the whole `.ci/run` 111
-CPU minutes and 39 minutes of wall time (GNU time). The two clean-clone runs before it, on
+CPU minutes and 39 minutes of wall time (GNU time). A second clean-clone `.ci/run` on commit
+"Calibration deck times the late tap in the candidate loop", whose benches differ only in how
+the calibration deck walks its taps, gave the same figures and verdicts, exit 0, in 103 CPU
+minutes (hipstrobe 98, slice 4.4) and 36 minutes of wall time; its run-folder spans were macro
+36.9 minutes (three runs), calibration 28.7, sampler_offset 8.3, wakeup 5.7, parity 3.5,
+cal_pair 2.8, enable_latch 2.6, shaper 2.4, slice 1.7, powerdown 1.6 and header 1.4. The two
+clean-clone runs before it, on
 commits "Calibration phase sweep on the drawn slice at tt, slow and fast" and "Comments of the
 line reset clamp and its driver", took 141 and 124 CPU minutes, with the calibration bench
 bisecting both ends (50.8 minutes) and the macro bench at 12 periods (43.1). The line reset

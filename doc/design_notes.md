@@ -330,6 +330,7 @@ Figures name the bench and corner that showed them.
   at 0.7 and 0.6 ps (ten and nine, not twelve and eleven). Runs: `signoff sim` of each bench
   at the named corner, GNU time. The next clean-clone `.ci/run` took 111 CPU minutes, still
   over: the macro bench took 44.5 of them (15.4 minutes at tt against 11.8 alone, as three
-  whole-line runs at once slow each other) and the calibration bench 26.8. Open.
+  whole-line runs at once slow each other) and the calibration bench 26.8; a second run of the
+  same benches took 103 (macro 36.9). Open.
 - **Runs killed for memory, again.** Five whole-line runs at once on 23 GB made the kernel kill
   two of them. Parallel runs stay limited by memory, at most four whole-line runs.
