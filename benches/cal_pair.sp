@@ -6,8 +6,8 @@ hipstrobe calibration pair: one CAL1 and one CAL2 run on the shaper and the line
 * The operating point of the shaper and line does not converge at ff, 1.98 V, -20 C, so the
 * runs start at rest with no operating point (uic): the line in its rest pattern, the latches
 * cleared and every other node at 0 V, held in reset for 0.25 ns.
-.ic v(xline.tin)=0 v(xline.xs0.t0)={vdd} v(xline.xs0.t1)=0 v(xline.xs0.t2)={vdd}
-+ v(xline.xs0.t3)=0 v(xline.xs0.t4)={vdd} v(xline.xs0.t5)=0 v(xline.xs0.t6)={vdd} v(xline.t7)=0
+.ic v(xline.tin)=0 v(xline.xs0.t0)={vdd} v(xline.xs0.t1)=0 v(xline.xs0.t2)={vdd} v(xline.xs0.t3)=0
++ v(xline.xs0.t4)={vdd} v(xline.xs0.t5)=0 v(xline.xs0.t6)={vdd} v(xline.t7)=0
 + v(xline.xs1.t0)={vdd} v(xline.xs1.t1)=0 v(xline.xs1.t2)={vdd} v(xline.xs1.t3)=0
 + v(xline.xs1.t4)={vdd} v(xline.xs1.t5)=0 v(xline.xs1.t6)={vdd} v(xline.t15)=0
 + v(xline.xs2.t0)={vdd} v(xline.xs2.t1)=0 v(xline.xs2.t2)={vdd} v(xline.xs2.t3)=0
@@ -29,19 +29,7 @@ hipstrobe calibration pair: one CAL1 and one CAL2 run on the shaper and the line
 + v(xline.xs10.t0)={vdd} v(xline.xs10.t1)=0 v(xline.xs10.t2)={vdd} v(xline.xs10.t3)=0
 + v(xline.xs10.t4)={vdd} v(xline.xs10.t5)=0 v(xline.xs10.t6)={vdd} v(xline.t87)=0
 + v(xline.xs11.t0)={vdd} v(xline.xs11.t1)=0 v(xline.xs11.t2)={vdd} v(xline.xs11.t3)=0
-+ v(xline.xs11.t4)={vdd} v(xline.xs11.t5)=0 v(xline.xs11.t6)={vdd} v(xline.t95)=0
-+ v(xline.xs12.t0)={vdd} v(xline.xs12.t1)=0 v(xline.xs12.t2)={vdd} v(xline.xs12.t3)=0
-+ v(xline.xs12.t4)={vdd} v(xline.xs12.t5)=0 v(xline.xs12.t6)={vdd} v(xline.t103)=0
-+ v(xline.xs13.t0)={vdd} v(xline.xs13.t1)=0 v(xline.xs13.t2)={vdd} v(xline.xs13.t3)=0
-+ v(xline.xs13.t4)={vdd} v(xline.xs13.t5)=0 v(xline.xs13.t6)={vdd} v(xline.t111)=0
-+ v(xline.xs14.t0)={vdd} v(xline.xs14.t1)=0 v(xline.xs14.t2)={vdd} v(xline.xs14.t3)=0
-+ v(xline.xs14.t4)={vdd} v(xline.xs14.t5)=0 v(xline.xs14.t6)={vdd} v(xline.t119)=0
-+ v(xline.xs15.t0)={vdd} v(xline.xs15.t1)=0 v(xline.xs15.t2)={vdd} v(xline.xs15.t3)=0
-+ v(xline.xs15.t4)={vdd} v(xline.xs15.t5)=0 v(xline.xs15.t6)={vdd} v(xline.t127)=0
-+ v(xline.xs16.t0)={vdd} v(xline.xs16.t1)=0 v(xline.xs16.t2)={vdd} v(xline.xs16.t3)=0
-+ v(xline.xs16.t4)={vdd} v(xline.xs16.t5)=0 v(xline.xs16.t6)={vdd} v(xline.t135)=0
-+ v(xline.xs17.t0)={vdd} v(xline.xs17.t1)=0 v(xline.xs17.t2)={vdd} v(xline.xs17.t3)=0
-+ v(xline.xs17.t4)={vdd} v(xline.xs17.t5)=0 v(xline.xs17.t6)={vdd} v(xline.t143)=0 v(launch)=0
++ v(xline.xs11.t4)={vdd} v(xline.xs11.t5)=0 v(xline.xs11.t6)={vdd} v(xline.t95)=0 v(launch)=0
 + v(xline.lb)={vdd} v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0
 + v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0 v(q17)=0 v(q18)=0
 + v(q19)=0 v(q20)=0 v(q21)=0 v(q22)=0 v(q23)=0 v(q24)=0 v(q25)=0 v(q26)=0 v(q27)=0 v(q28)=0
@@ -51,19 +39,14 @@ hipstrobe calibration pair: one CAL1 and one CAL2 run on the shaper and the line
 + v(q59)=0 v(q60)=0 v(q61)=0 v(q62)=0 v(q63)=0 v(q64)=0 v(q65)=0 v(q66)=0 v(q67)=0 v(q68)=0
 + v(q69)=0 v(q70)=0 v(q71)=0 v(q72)=0 v(q73)=0 v(q74)=0 v(q75)=0 v(q76)=0 v(q77)=0 v(q78)=0
 + v(q79)=0 v(q80)=0 v(q81)=0 v(q82)=0 v(q83)=0 v(q84)=0 v(q85)=0 v(q86)=0 v(q87)=0 v(q88)=0
-+ v(q89)=0 v(q90)=0 v(q91)=0 v(q92)=0 v(q93)=0 v(q94)=0 v(q95)=0 v(q96)=0 v(q97)=0 v(q98)=0
-+ v(q99)=0 v(q100)=0 v(q101)=0 v(q102)=0 v(q103)=0 v(q104)=0 v(q105)=0 v(q106)=0 v(q107)=0
-+ v(q108)=0 v(q109)=0 v(q110)=0 v(q111)=0 v(q112)=0 v(q113)=0 v(q114)=0 v(q115)=0 v(q116)=0
-+ v(q117)=0 v(q118)=0 v(q119)=0 v(q120)=0 v(q121)=0 v(q122)=0 v(q123)=0 v(q124)=0 v(q125)=0
-+ v(q126)=0 v(q127)=0 v(q128)=0 v(q129)=0 v(q130)=0 v(q131)=0 v(q132)=0 v(q133)=0 v(q134)=0
-+ v(q135)=0 v(q136)=0 v(q137)=0 v(q138)=0 v(q139)=0 v(q140)=0 v(q141)=0 v(q142)=0 v(q143)=0
++ v(q89)=0 v(q90)=0 v(q91)=0 v(q92)=0 v(q93)=0 v(q94)=0 v(q95)=0
 
 .tran 50p 9n uic
 
 .control
 save v(vddv) v(strobe)
 let k = 0
-while k lt 144
+while k lt 96
   save v(q$&k)
   let k = k + 1
 end
@@ -83,9 +66,9 @@ foreach mode 1 2
   end
   tran 50p 9n uic
   let last = length(time) - 1
-  let codes = vector(144)
+  let codes = vector(96)
   let k = 0
-  while k lt 144
+  while k lt 96
     let codes[k] = v(q$&k)[last]
     let k = k + 1
   end

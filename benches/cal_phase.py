@@ -9,7 +9,7 @@ KINDS = ("cal1", "cal2")
 
 
 def read_shifts(path):
-    """Lines of 'vdd VOLTS', then one a run: mode, shift of the CALCLK falls in ps, STROBE's peak and 144 outputs."""
+    """Lines of 'vdd VOLTS', then one a run: mode, shift of the CALCLK falls in ps, STROBE's peak and one output a tap."""
     runs = calibration.read_runs(path, kinds=KINDS)
     for run in runs:
         run["shift_ps"] = run.pop("lead_ps")

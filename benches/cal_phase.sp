@@ -13,7 +13,7 @@ hipstrobe calibration phase: fractional CAL1 and CAL2 positions from delayed CAL
 option noopiter
 save v(vddv) v(strobe)
 let k = 0
-while k lt 144
+while k lt 96
   save v(q$&k)
   let k = k + 1
 end
@@ -44,9 +44,9 @@ foreach mode 1 2
     alter @vcalb[pulse] = [ 0 $supply $&second 80e-12 80e-12 0.70125e-9 25e-9 ]
     tran 50p 9n
     let last = length(time) - 1
-    let codes = vector(144)
+    let codes = vector(96)
     let k = 0
-    while k lt 144
+    while k lt 96
       let codes[k] = v(q$&k)[last]
       let k = k + 1
     end
@@ -59,7 +59,7 @@ foreach mode 1 2
   let rise_ps = strobe_at * 1e12
     let shift_ps = $shift * 1e12
     echo cal$mode $&shift_ps $&peak $&rise_ps $&codes >> phase.txt
-    let ones = mean(codes gt $half) * 144
+    let ones = mean(codes gt $half) * 96
     if $count eq 0
       set opening = $&ones
     else

@@ -21,7 +21,7 @@ def lean_bits(volts, vdd, name):
 
 
 def read_runs(path, kinds=KINDS):
-    """Lines of 'vdd VOLTS', then one a run: kind, lead in ps, STROBE's peak, its rise in ps and 144 outputs.
+    """Lines of 'vdd VOLTS', then one a run: kind, lead in ps, STROBE's peak, its rise in ps and one output a tap.
 
     A line 'taps LATE PS EARLY PS' gives the two samplers of the timed early end and the times in
     ps at which the CAL2 run's edge crossed half supply at their taps.

@@ -17,7 +17,7 @@ hipstrobe calibration: one CAL1, CAL2 pair and the swept-edge bin from a bisecte
 option noopiter
 save v(vddv) v(strobe)
 let k = 0
-while k lt 144
+while k lt 96
   save v(q$&k)
   let j = floor(k / 8)
   let i = k - 8 * j
@@ -89,8 +89,8 @@ while $count lt 9
     setplot $cal2_plot
     let late_lead = ($late_low + $late_high) / 2
     let top = $cal2_code - 3
-    if top gt 143
-      let top = 143
+    if top gt 95
+      let top = 95
     end
     let late_tap = -1
     let early_target = -1
@@ -133,9 +133,9 @@ while $count lt 9
   end
   tran 50p 9n
   let last = length(time) - 1
-  let codes = vector(144)
+  let codes = vector(96)
   let k = 0
-  while k lt 144
+  while k lt 96
     let codes[k] = v(q$&k)[last]
     let k = k + 1
   end
@@ -148,7 +148,7 @@ while $count lt 9
 
   let ones = 0
   let k = 0
-  while k lt 144
+  while k lt 96
     if codes[k] gt $half
       let ones = ones + 1
     end
@@ -156,7 +156,7 @@ while $count lt 9
   end
   if $count eq 0
     let first = -1
-    let k = 143
+    let k = 95
     while k ge 0
       if codes[k] lt $half
         let first = k

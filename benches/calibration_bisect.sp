@@ -15,7 +15,7 @@ hipstrobe calibration by bisection at both ends: swept-edge bin and one CAL1, CA
 option noopiter
 save v(vddv) v(strobe)
 let k = 0
-while k lt 144
+while k lt 96
   save v(q$&k)
   let k = k + 1
 end
@@ -64,9 +64,9 @@ while $count lt 12
   alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
   tran 50p 9n
   let last = length(time) - 1
-  let codes = vector(144)
+  let codes = vector(96)
   let k = 0
-  while k lt 144
+  while k lt 96
     let codes[k] = v(q$&k)[last]
     let k = k + 1
   end
@@ -84,7 +84,7 @@ while $count lt 12
 
   if $count lt 2
     let first = -1
-    let k = 143
+    let k = 95
     while k ge 0
       if codes[k] lt $half
         let first = k
@@ -128,9 +128,9 @@ foreach mode 1 2
   end
   tran 50p 9n
   let last = length(time) - 1
-  let codes = vector(144)
+  let codes = vector(96)
   let k = 0
-  while k lt 144
+  while k lt 96
     let codes[k] = v(q$&k)[last]
     let k = k + 1
   end

@@ -44,12 +44,6 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 + v(xdut.therm72)=0 v(xdut.therm73)=0 v(xdut.therm74)=0 v(xdut.therm75)=0 v(xdut.therm76)=0 v(xdut.therm77)=0 v(xdut.therm78)=0 v(xdut.therm79)=0
 + v(xdut.therm80)=0 v(xdut.therm81)=0 v(xdut.therm82)=0 v(xdut.therm83)=0 v(xdut.therm84)=0 v(xdut.therm85)=0 v(xdut.therm86)=0 v(xdut.therm87)=0
 + v(xdut.therm88)=0 v(xdut.therm89)=0 v(xdut.therm90)=0 v(xdut.therm91)=0 v(xdut.therm92)=0 v(xdut.therm93)=0 v(xdut.therm94)=0 v(xdut.therm95)=0
-+ v(xdut.therm96)=0 v(xdut.therm97)=0 v(xdut.therm98)=0 v(xdut.therm99)=0 v(xdut.therm100)=0 v(xdut.therm101)=0 v(xdut.therm102)=0 v(xdut.therm103)=0
-+ v(xdut.therm104)=0 v(xdut.therm105)=0 v(xdut.therm106)=0 v(xdut.therm107)=0 v(xdut.therm108)=0 v(xdut.therm109)=0 v(xdut.therm110)=0 v(xdut.therm111)=0
-+ v(xdut.therm112)=0 v(xdut.therm113)=0 v(xdut.therm114)=0 v(xdut.therm115)=0 v(xdut.therm116)=0 v(xdut.therm117)=0 v(xdut.therm118)=0 v(xdut.therm119)=0
-+ v(xdut.therm120)=0 v(xdut.therm121)=0 v(xdut.therm122)=0 v(xdut.therm123)=0 v(xdut.therm124)=0 v(xdut.therm125)=0 v(xdut.therm126)=0 v(xdut.therm127)=0
-+ v(xdut.therm128)=0 v(xdut.therm129)=0 v(xdut.therm130)=0 v(xdut.therm131)=0 v(xdut.therm132)=0 v(xdut.therm133)=0 v(xdut.therm134)=0 v(xdut.therm135)=0
-+ v(xdut.therm136)=0 v(xdut.therm137)=0 v(xdut.therm138)=0 v(xdut.therm139)=0 v(xdut.therm140)=0 v(xdut.therm141)=0 v(xdut.therm142)=0 v(xdut.therm143)=0
 
 * Steps up to 1 ns where nothing moves; the time-step control shortens them wherever the
 * header, the line or the logic moves.
@@ -58,7 +52,7 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 .control
 save v(vdd) v(clk) v(pulse) v(pd) v(xdut.ready) v(xdut.vddv) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) vdd#branch
 let k = 0
-while k lt 144
+while k lt 96
   save v(xdut.therm$&k)
   let k = k + 1
 end
@@ -103,7 +97,7 @@ let strobed = v(xdut.strobed)
 let vdd = v(vdd)
 set record = ( vdd clk pulse pd ready cal1 cal2 strobed charge )
 let k = 0
-while k lt 144
+while k lt 96
   let therm$&k = v(xdut.therm$&k)
   set record = ( $record therm$&k )
   let k = k + 1

@@ -12,11 +12,8 @@ XLINE LAUNCH STROBE LRST
 + THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62 THERM63
 + THERM64 THERM65 THERM66 THERM67 THERM68 THERM69 THERM70 THERM71 THERM72 THERM73 THERM74 THERM75 THERM76 THERM77 THERM78 THERM79
 + THERM80 THERM81 THERM82 THERM83 THERM84 THERM85 THERM86 THERM87 THERM88 THERM89 THERM90 THERM91 THERM92 THERM93 THERM94 THERM95
-+ THERM96 THERM97 THERM98 THERM99 THERM100 THERM101 THERM102 THERM103 THERM104 THERM105 THERM106 THERM107 THERM108 THERM109 THERM110 THERM111
-+ THERM112 THERM113 THERM114 THERM115 THERM116 THERM117 THERM118 THERM119 THERM120 THERM121 THERM122 THERM123 THERM124 THERM125 THERM126 THERM127
-+ THERM128 THERM129 THERM130 THERM131 THERM132 THERM133 THERM134 THERM135 THERM136 THERM137 THERM138 THERM139 THERM140 THERM141 THERM142 THERM143
 + VDDV VSS toa_line
-XRC CLK RST_N READY STROBED THERM143 CAL1 CAL2 SHAPER_RSTN ENC_CLK MODE_SET VDDV VSS run_control
+XRC CLK RST_N READY STROBED THERM95 CAL1 CAL2 SHAPER_RSTN ENC_CLK MODE_SET VDDV VSS run_control
 CwSTROBED STROBED VSS 5f
 
 * ENCODER INPUT LOAD
@@ -33,12 +30,6 @@ XEL8 THERM64 THERM65 THERM66 THERM67 THERM68 THERM69 THERM70 THERM71 VDDV VSS en
 XEL9 THERM72 THERM73 THERM74 THERM75 THERM76 THERM77 THERM78 THERM79 VDDV VSS encoder_load8
 XEL10 THERM80 THERM81 THERM82 THERM83 THERM84 THERM85 THERM86 THERM87 VDDV VSS encoder_load8
 XEL11 THERM88 THERM89 THERM90 THERM91 THERM92 THERM93 THERM94 THERM95 VDDV VSS encoder_load8
-XEL12 THERM96 THERM97 THERM98 THERM99 THERM100 THERM101 THERM102 THERM103 VDDV VSS encoder_load8
-XEL13 THERM104 THERM105 THERM106 THERM107 THERM108 THERM109 THERM110 THERM111 VDDV VSS encoder_load8
-XEL14 THERM112 THERM113 THERM114 THERM115 THERM116 THERM117 THERM118 THERM119 VDDV VSS encoder_load8
-XEL15 THERM120 THERM121 THERM122 THERM123 THERM124 THERM125 THERM126 THERM127 VDDV VSS encoder_load8
-XEL16 THERM128 THERM129 THERM130 THERM131 THERM132 THERM133 THERM134 THERM135 VDDV VSS encoder_load8
-XEL17 THERM136 THERM137 THERM138 THERM139 THERM140 THERM141 THERM142 THERM143 VDDV VSS encoder_load8
 
 .ends hipstrobe
 

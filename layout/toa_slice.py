@@ -370,10 +370,11 @@ single = LAYOUT.create_cell("toa_slice")
 single.insert(db.CellInstArray(body.cell_index(), db.Trans(0, 0)))
 ports(single, 0, top, outputs, 0, True, True)
 
+SLICES = 12
 array = LAYOUT.create_cell("toa_array")
-for s in range(18):
+for s in range(SLICES):
     array.insert(db.CellInstArray(body.cell_index(), db.Trans(0, s * top)))
-    ports(array, s * top, top, outputs, 8 * s, s == 0, s == 17)
+    ports(array, s * top, top, outputs, 8 * s, s == 0, s == SLICES - 1)
 
 for cell in (single, array):
     label(cell, MET3, "STROBE", SPINE, top // 2, 1000)

@@ -4,7 +4,7 @@ VDD = 1.8
 STEP = 0.25e-9
 PERIOD = 25e-9
 FIRST_RISE = 20e-9
-TAPS = 144
+TAPS = 96
 
 
 def table(plan, idle_watts=10e-6, hit_joules=30e-12, pd_release=None, ready_delay=None):

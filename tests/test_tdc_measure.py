@@ -173,7 +173,7 @@ def test_sequence_error_on_a_strobe_without_a_hit():
 
 def test_sequence_overflow_takes_no_calibration():
     plan = [
-        {"mode": "toa", "strobed": True, "taps": 144, "pulse": [1.0]},
+        {"mode": "toa", "strobed": True, "taps": tdc.TAPS, "pulse": [1.0]},
         {"mode": "toa", "strobed": False, "taps": 0},
     ]
     records = tdc.periods(synthetic.table(plan), synthetic.VDD)
@@ -245,7 +245,7 @@ def test_macro_refuses_a_missing_code():
 
 def test_macro_refuses_a_hit_read_as_overflow():
     plan = [dict(entry) for entry in MACRO_PLAN]
-    plan[5] = {"mode": "toa", "strobed": True, "taps": 144, "pulse": [1.0]}
+    plan[5] = {"mode": "toa", "strobed": True, "taps": tdc.TAPS, "pulse": [1.0]}
     plan[6] = {"mode": "toa", "strobed": False, "taps": 0}
     plan[7] = {"mode": "toa", "strobed": False, "taps": 0}
     with pytest.raises(tdc.MeasureError, match="not measured"):
