@@ -6,6 +6,7 @@ import tdc_measure as tdc
 
 QUIET_BEFORE_RISE_NS = 9.0
 WINDOW_ENDS_PS = (2000.0, 50.0)
+IDLE_PERIODS = 2
 
 
 def figures(table, edges=None):
@@ -26,9 +27,11 @@ def figures(table, edges=None):
     tdc.require_leads(hits, WINDOW_ENDS_PS)
 
     # HIT ENERGY AGAINST AN IDLE PERIOD
+    # The reference is the second of two idle periods, so that nothing of the last hit is left in it.
     idle = records[-1]
-    if tdc.mode_name(idle) != "toa" or idle["strobed"] or idle["hits"]:
-        raise tdc.MeasureError("the last period is not idle")
+    for record in records[-IDLE_PERIODS:]:
+        if tdc.mode_name(record) != "toa" or record["strobed"] or record["hits"]:
+            raise tdc.MeasureError(f"the last {IDLE_PERIODS} periods are not idle")
     quiet = QUIET_BEFORE_RISE_NS * 1e-9
     period = tdc.PERIOD_NS * 1e-9
     idle_energy = tdc.energy_j(table, idle["rise"] - quiet, idle["rise"] - quiet + period, vdd)
@@ -46,6 +49,7 @@ def figures(table, edges=None):
         "hit_energy_pj": hit_energy * 1e12,
         "energy_hit_lead_ps": energy_hit["lead_ps"],
         "hits": len(hits),
+        "overflow_recoveries": tdc.overflow_recoveries(records, hits),
         "bubbles": max(record["bubbles"] for record in records if record["strobed"]),
     }
     for number, hit in enumerate(hits, start=1):

@@ -6,9 +6,11 @@ hipstrobe whole circuit: hits at leads of 2.0, 1.0 and 0.05 ns with their calibr
 * at the latest. CLK rises at T = 20 ns + n x 25 ns. Hit A at lead 2.0 ns (T = 70) with a second
 * pulse 2 ns after T and a pulse 0.5 ns after the CLK fall that ends its period. A pulse held
 * high across the CAL2-to-TOA change of hit A (125 to 135 ns), then hit B at lead 1.0 ns
-* (T = 145), whose three periods hold no other pulse and give the hit energy. Hit C at lead
-* 0.05 ns (T = 220) and an idle period for the energy reference (T = 295). A pulse 3 ns after T
-* with no hit is left to the shaper bench, which holds one at every corner.
+* (T = 145), whose three periods hold no other pulse and give the hit energy. An overflow hit
+* 8.5 ns before T = 220 passes every tap before its strobe and must be followed by TOA, so that
+* hit C at lead 0.05 ns (T = 245) is taken with its calibrations. Two idle periods follow, and the
+* second (T = 345) is the energy reference. A pulse 3 ns after T with no hit is left to the
+* shaper bench, which holds one at every corner.
 
 * SUPPLY AND SOURCES
 VDD vdd 0 {vdd}
@@ -21,7 +23,8 @@ VPULSE pulse_s 0 pwl(0 0 67.96n 0 68.04n {vdd} 68.96n {vdd} 69.04n 0
 + 71.96n 0 72.04n {vdd} 72.96n {vdd} 73.04n 0 82.96n 0 83.04n {vdd} 83.96n {vdd} 84.04n 0
 + 124.96n 0 125.04n {vdd} 134.96n {vdd} 135.04n 0
 + 143.96n 0 144.04n {vdd} 144.96n {vdd} 145.04n 0
-+ 219.91n 0 219.99n {vdd} 220.91n {vdd} 220.99n 0)
++ 211.46n 0 211.54n {vdd} 212.46n {vdd} 212.54n 0
++ 244.91n 0 244.99n {vdd} 245.91n {vdd} 245.99n 0)
 RPULSE pulse_s pulse 500
 VRST rst_s 0 pwl(0 0 14.96n 0 15.04n {vdd})
 RRST rst_s rst_n 500
@@ -53,7 +56,7 @@ XDUT pulse clk calclk pd rst_n vdd 0 hipstrobe
 
 * Steps up to 1 ns where nothing moves; the time-step control shortens them wherever the
 * line or the logic moves.
-.tran 0.25n 312n 0 1n uic
+.tran 0.25n 362n 0 1n uic
 
 .control
 save v(vdd) v(clk) v(pulse) v(xdut.ready) v(xdut.cal1) v(xdut.cal2) v(xdut.strobed) v(xdut.vddv) vdd#branch

@@ -192,6 +192,17 @@ def measured_hits(records):
     return hits
 
 
+def overflow_recoveries(records, hits, taps=TAPS):
+    """Overflow periods (a hit that passed every tap) followed at once by a measured hit."""
+    measured = {hit["rise"] for hit in hits}
+    count = 0
+    for record, following in zip(records, records[1:]):
+        overflow = mode_name(record) == "toa" and record["strobed"] and record["hits"] and record["taps"] >= taps
+        if overflow and following["rise"] in measured:
+            count += 1
+    return count
+
+
 def unmeasured_hits(records, hits):
     """TOA periods with an edge inside the window that gave no calibrated hit."""
     measured = {hit["rise"] for hit in hits}

@@ -184,7 +184,7 @@ def test_sequence_overflow_takes_no_calibration():
 
 # The macro bench's plan: bin 1562.5 / 39 ps, offset about 0.32 ns. Hit A at lead 2.0 ns with
 # stray pulses 2 ns after T and just after the CLK fall, an idle T with a pulse 3 ns after it,
-# hit B at lead 1.0 ns, hit C at lead 0.05 ns, and an idle period.
+# hit B at lead 1.0 ns, an overflow hit 8.5 ns before T, hit C at lead 0.05 ns, and two idle periods.
 MACRO_PLAN = [
     {"mode": "toa", "strobed": False, "taps": 0},
     {"mode": "toa", "strobed": True, "taps": 59, "pulse": [2.0, -2.0]},
@@ -194,9 +194,11 @@ MACRO_PLAN = [
     {"mode": "toa", "strobed": True, "taps": 33, "pulse": [1.0]},
     {"mode": "cal1", "strobed": True, "taps": 28},
     {"mode": "cal2", "strobed": True, "taps": 67},
+    {"mode": "toa", "strobed": True, "taps": tdc.TAPS, "pulse": [8.5]},
     {"mode": "toa", "strobed": True, "taps": 9, "pulse": [0.05]},
     {"mode": "cal1", "strobed": True, "taps": 28},
     {"mode": "cal2", "strobed": True, "taps": 67},
+    {"mode": "toa", "strobed": False, "taps": 0},
     {"mode": "toa", "strobed": False, "taps": 0},
 ]
 
@@ -224,6 +226,7 @@ def test_macro_figures_known_answer():
     assert result["energy_hit_lead_ps"] == pytest.approx(1000.0, abs=1.0)
     assert result["power_uw"] == pytest.approx(10.0 + 12.0, rel=0.02)
     assert result["idle_uw"] == pytest.approx(10.0, rel=0.02)
+    assert result["overflow_recoveries"] == 1
 
 
 def test_macro_hit_energy_from_the_quiet_hit():
@@ -254,7 +257,7 @@ def test_macro_refuses_a_hit_read_as_overflow():
 
 def test_macro_refuses_a_missing_window_end():
     plan = [dict(entry) for entry in MACRO_PLAN]
-    plan[8] = dict(plan[8], pulse=[0.5])
+    plan[9] = dict(plan[9], pulse=[0.5])
     with pytest.raises(tdc.MeasureError, match="50 ps"):
         macro.figures(*macro_record(plan))
 
@@ -317,3 +320,29 @@ def test_wakeup_refuses_a_first_code_without_calibration():
     plan[5]["strobed"] = False
     with pytest.raises(tdc.MeasureError):
         wakeup.wake_ns(synthetic.table(plan, pd_release=2e-9, ready_delay=44.5e-9))
+
+
+def test_overflow_recovery_counts_only_a_measured_hit_next():
+    plan = [dict(entry) for entry in MACRO_PLAN]
+    records = tdc.periods(synthetic.table(plan), synthetic.VDD)
+    assert tdc.overflow_recoveries(records, tdc.measured_hits(records)) == 1
+    plan[9] = {"mode": "toa", "strobed": False, "taps": 0}
+    plan[10] = {"mode": "toa", "strobed": False, "taps": 0}
+    plan[11] = {"mode": "toa", "strobed": False, "taps": 0}
+    records = tdc.periods(synthetic.table(plan), synthetic.VDD)
+    assert tdc.overflow_recoveries(records, tdc.measured_hits(records)) == 0
+
+
+def test_macro_refuses_a_lock_up_after_an_overflow_hit():
+    # the flag stays set and every later period reads every tap, as before the mode was decided at the fall
+    plan = [dict(entry) for entry in MACRO_PLAN]
+    for index in range(9, len(plan)):
+        plan[index] = {"mode": "toa", "strobed": True, "taps": tdc.TAPS, "pulse": plan[index].get("pulse", [])}
+    with pytest.raises(tdc.MeasureError, match="expected 0"):
+        macro.figures(*macro_record(plan))
+
+
+def test_macro_refuses_an_energy_reference_right_after_a_hit():
+    plan = [dict(entry) for entry in MACRO_PLAN][:-1]
+    with pytest.raises(tdc.MeasureError, match="not idle"):
+        macro.figures(*macro_record(plan))
