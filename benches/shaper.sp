@@ -66,6 +66,9 @@ XPtap tap launch vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd
 CwLaunch launch 0 5f
 
 * SLICE STROBE BUFFERS
+* First stage of each of the 12 slices' buffers. The last slice also has its second stage,
+* whose load is the clock input of its eight samplers (their clock inverters and the gates of
+* their feet and precharge heads, lumped) and the 44 fF of wiring of the extracted slice.
 XNbuf1 buf1 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPbuf1 buf1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNbuf2 buf2 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -90,22 +93,20 @@ XNbuf11 buf11 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XPbuf11 buf11 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNbuf12 buf12 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPbuf12 buf12 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNbuf13 buf13 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPbuf13 buf13 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNbuf14 buf14 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPbuf14 buf14 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNbuf15 buf15 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPbuf15 buf15 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNbuf16 buf16 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPbuf16 buf16 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNbuf17 buf17 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPbuf17 buf17 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNbuf18 buf18 strobe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPbuf18 buf18 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-CwSpine strobe 0 80f
+XNclock slice_clock buf12 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPclock slice_clock buf12 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XNclockin clock_b slice_clock 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=28.72 ps=28.72
+XPclockin clock_b slice_clock vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=8.08 ps=8.08
+XNfoot 0 slice_clock 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.32 ps=14.32
+XPhead vdd slice_clock vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.32 ps=14.32
+CwClockB clock_b 0 56f $ gates on the eight CLKB nodes
+CwClock slice_clock 0 44f
+* 80 fF of run to the first slice and the 15 fF that each extracted slice carries
+CwSpine strobe 0 260f
 
 * SLICE RESET CLAMPS
-* the 2.52 um clamp gate of each of the 18 slices and about 120 fF of spine and its run
+* the 2.52 um clamp gate of each of the 12 slices, 20 fF of run and the 10 fF of spine that
+* each extracted slice carries
 XNclamp1 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XNclamp2 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XNclamp3 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -118,13 +119,7 @@ XNclamp9 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd
 XNclamp10 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XNclamp11 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XNclamp12 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XNclamp13 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XNclamp14 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XNclamp15 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XNclamp16 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XNclamp17 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XNclamp18 0 lrst 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-CwLrst lrst 0 120f
+CwLrst lrst 0 140f
 
 * RUN CONTROL INPUT
 XLS strobed 0 0 vdd vdd strobed_load sky130_fd_sc_hd__inv_1
@@ -133,7 +128,7 @@ CwStrobed strobed 0 5f
 .control
 save v(vdd) v(clk) v(calclk) v(pulse) v(launch) v(strobe) v(strobed) i(vmeter)
 save v(xshaper.latch_clock_b) v(xshaper.strobe_timed) v(xshaper.launch_clock)
-save v(xshaper.second_clock) v(xshaper.second_input)
+save v(xshaper.second_clock) v(xshaper.second_input) v(slice_clock) v(lrst)
 tran 5p 372n 0 10p
 let vh = v(vdd)[0] / 2
 let v_low = 0.2 * vh
@@ -227,6 +222,8 @@ let margins = 0
 let flags = 0
 let strobed_hold_ps = 1e6
 let strobed_clear_ps = 0
+let lrst_margin_min = 1e6
+let lrst_margins = 0
 let k = 2
 while k le 14
   let mode = period_mode[k - 2] - 1
@@ -276,6 +273,24 @@ while k le 14
       end
     else
       echo "period of T$&k: strobe width not measured"
+      let errors = errors + 1
+    end
+
+    * LRST rises only once the last slice's sampler clock has fallen
+    let t_clock_fall = -1
+    let t_lrst = -1
+    if t_up gt 0
+      meas tran t_clock_fall when v(slice_clock)=$&vh fall=1 from=$&t_up to=$&t2
+      meas tran t_lrst when v(lrst)=$&vh rise=1 from=$&t_up to=$&t2
+    end
+    if t_clock_fall gt 0 and t_lrst gt 0
+      let margin = (t_lrst - t_clock_fall) * 1e12
+      if margin lt lrst_margin_min
+        let lrst_margin_min = margin
+      end
+      let lrst_margins = lrst_margins + 1
+    else
+      echo "period of T$&k: sampler clock fall or LRST rise not found"
       let errors = errors + 1
     end
 
@@ -340,6 +355,10 @@ end
 if margins eq 9
   let second_margin_ps = margin_min
   print second_margin_ps
+end
+if lrst_margins eq 9
+  let lrst_margin_ps = lrst_margin_min
+  print lrst_margin_ps
 end
 * STROBED must stay clear of the next CAL launch, 9.4 ns after the CLK fall, while the mode
 * pins may move 3 ns after the fall and the release takes about 2 ns more at slow.

@@ -186,7 +186,7 @@ XPD2 strobe_timed latch_clock_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 
 * STROBE GATE AND SPINE DRIVER
 * strobe_set = (strobe_timed | strobe_set) & go, so that the strobe holds until the line
 * reset clears the enable. Gate input kept small as strobe_timed switches every period,
-* then a taper of about three a stage into the 18 slice buffers and 80 fF of spine
+* then a taper of about three a stage into the 12 slice buffers and the spine
 XNSG1 strobe_set_b strobe_timed strobe_set_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNSG3 strobe_set_b strobe_set strobe_set_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSG2 strobe_set_s go VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -264,12 +264,19 @@ XPLR8 line_reset_p5 ARM line_reset_p4 VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPLR6 line_reset_p4 reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNLRB line_reset line_reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLRB line_reset line_reset_b VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slice reset spine: LRST = line_reset & STROBED, so that it moves only in periods that
-* were strobed, where the line ran, and not in every idle period. A min-size NAND keeps the
-* load on line_reset small; the 2.52/5.04 um driver takes the 18 clamp gates and the spine
-* (estimated 200 fF in all), whose edge only sets how soon the line stops
-XNLS1 lrst_b line_reset lrst_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slice reset spine: LRST = line_reset & STROBED & !STROBE, so that it moves only in periods
+* that were strobed, where the line ran, and not in every idle period. The line reset ends the
+* strobe about nine stages after it rises, and LRST waits for the spine to fall, so no slice
+* resets its taps under samplers that are still evaluating. strobe_low is the last input to
+* arrive and sits next to the output. Min-size NAND inputs keep the load on line_reset small;
+* the 2.52/5.04 um driver takes the 12 clamp gates and about 140 fF of spine, whose edge only
+* sets how soon the line stops
+XNSL0 strobe_low STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSL0 strobe_low STROBE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLS0 lrst_b strobe_low lrst_s0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNLS1 lrst_s0 line_reset lrst_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNLS2 lrst_s STROBED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLS0 lrst_b strobe_low VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLS1 lrst_b line_reset VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLS2 lrst_b STROBED VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNLS3 LRST lrst_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

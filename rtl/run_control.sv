@@ -17,12 +17,14 @@ module run_control (
     logic clk_n;
     logic sync_clk;
     logic released;     // second synchroniser flop, frees the sequencer
-    logic advance;      // mode changes at the coming CLK fall
-    logic target_gate;
-    logic target_cal1;  // mode that the coming CLK fall brings
-    logic target_cal2;
+    logic advance;      // live, taken by the clock gate at the CLK fall
+    logic held;         // enc_clk high, so this CLK-low half moves the mode
+    logic from_cal1;    // mode before the move, held while enc_clk is high
+    logic from_cal2;
     logic cal1_done;
     logic cal2_done;
+    logic moved;
+    logic still;
 
     assign arst_n = rst_n & ready;
 
@@ -52,8 +54,9 @@ module run_control (
         else         released <= shaper_rst_n;
 
     // MODE SEQUENCER
-    // The gate latch is open while CLK is high, so it takes STROBED and
-    // THERM_LAST as they stand at the CLK fall.
+    // STROBED rises a few gates after the strobe and THERM_LAST only once its
+    // sampler has decided, so advance may pulse while CLK is high. Only the
+    // gate's own latch, which closes at the CLK fall, takes it.
     assign advance = released & (cal1 | cal2 | (strobed & ~therm_last));
 
     sky130_fd_sc_hd__dlclkp_1 mode_gate (
@@ -74,48 +77,59 @@ module run_control (
         end
 
     // MODE SET
-    // The shaper releases its line reset after a CLK fall only once MODE_SET
-    // is high. The target latches take the successor while CLK is high in a
-    // period that advances, so MODE_SET falls well before the fall and rises
-    // once both mode flops hold the new mode. Neither state between CAL1 and
-    // CAL2 (TOA or both high) equals the target. Idle periods clock nothing,
-    // and the targets then hold TOA from the last advance or the reset.
-    sky130_fd_sc_hd__and2_1 target_clock (
-        .A(clk),
-        .B(advance),
-        .X(target_gate)
-    );
-
-    sky130_fd_sc_hd__dlrtp_1 target_latch1 (
-        .D(~(cal1 | cal2)),
-        .GATE(target_gate),
-        .RESET_B(released),
-        .Q(target_cal1)
-    );
-
-    sky130_fd_sc_hd__dlrtp_1 target_latch2 (
+    // While CLK is high MODE_SET is the inverse of advance, so it is low at
+    // every CLK fall that moves the mode and high at every other. Its live
+    // level does not matter then, since the shaper holds the line reset with
+    // CLK. In a CLK-low half that moves the mode, the old mode is held in two
+    // latches that close with enc_clk, and MODE_SET rises once both mode pins
+    // show its successor. Neither state between CAL1 and CAL2 (TOA or both
+    // high) is that successor. The latches are clocked only by enc_clk, so
+    // idle periods clock nothing.
+    sky130_fd_sc_hd__dlxtn_1 from_latch1 (
         .D(cal1),
-        .GATE(target_gate),
-        .RESET_B(released),
-        .Q(target_cal2)
+        .GATE_N(enc_clk),
+        .Q(from_cal1)
+    );
+
+    sky130_fd_sc_hd__dlxtn_1 from_latch2 (
+        .D(cal2),
+        .GATE_N(enc_clk),
+        .Q(from_cal2)
     );
 
     // Kit cells, so that synthesis keeps the comparator free of hazards
     sky130_fd_sc_hd__xnor2_1 compare1 (
         .A(cal1),
-        .B(target_cal1),
+        .B(~(from_cal1 | from_cal2)),
         .Y(cal1_done)
     );
 
     sky130_fd_sc_hd__xnor2_1 compare2 (
         .A(cal2),
-        .B(target_cal2),
+        .B(from_cal1),
         .Y(cal2_done)
     );
 
     sky130_fd_sc_hd__and2_1 compare (
         .A(cal1_done),
         .B(cal2_done),
+        .X(moved)
+    );
+
+    // A reset while enc_clk is high selects ~advance at once, so MODE_SET
+    // does not wait for the next CLK rise.
+    sky130_fd_sc_hd__and2_1 hold_select (
+        .A(enc_clk),
+        .B(released),
+        .X(held)
+    );
+
+    assign still = ~advance;
+
+    sky130_fd_sc_hd__mux2_1 mode_set_select (
+        .A0(still),
+        .A1(moved),
+        .S(held),
         .X(mode_set)
     );
 
