@@ -1,14 +1,18 @@
 * SUPPLY
+* The slice under test has its own source, so that its energy is read apart from the
+* slices and drivers around it.
 vdd vdd 0 {vdd}
+vslice slicesupply 0 {vdd}
 
 * LAUNCH
 * Two tap-sized inverters give the first slice a tap-like edge.
-vlaunch launch 0 pwl(0 0 100p 0 180p {vdd} 3.5n {vdd} 3.58n 0)
+vlaunch launch 0 pwl(0 0 100p 0 180p {vdd} 5.5n {vdd} 5.58n 0)
 
 * LINE RESET
 * LRST rises with the launch's return, after every strobe of the benches that include this
-* fixture, as the edge shaper raises it after a strobe.
-vlrst lrstsource 0 pwl(0 0 3.5n 0 3.58n {vdd})
+* fixture, as the edge shaper raises it after a strobe. It comes 2.6 ns after the strobe's
+* fall, once the samplers' precharge has ended at slow.
+vlrst lrstsource 0 pwl(0 0 5.5n 0 5.58n {vdd})
 rlrst lrstsource lrst 500
 rlaunch launch drive0 500
 xmdrive1n drive1 drive0 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -24,7 +28,7 @@ rstrobe strobesource strobe 500
 
 * LINE
 xfirst tin0 tin1 strobe lrst qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 vdd 0 toa_slice
-xdut tin1 tin2 strobe lrst qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd 0 toa_slice
+xdut tin1 tin2 strobe lrst qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 slicesupply 0 toa_slice
 xlast tin2 tin3 strobe lrst qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 vdd 0 toa_slice
 
 * END LOAD

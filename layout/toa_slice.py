@@ -30,18 +30,21 @@ DEVICES = {
     "MCP": ("p", "CLKB", "CLK", "VDDV", 0.42, 0.15, 1),
     "MDN": ("n", "CLKD", "CLKB", "VSS", 0.42, 0.15, 1),
     "MDP": ("p", "CLKD", "CLKB", "VDDV", 1.68, 0.15, 2),
-    "MFN": ("n", "VSS", "CLKD", "CLKE", 1.68, 0.15, 2),
+    "MFN": ("n", "VSS", "CLKD", "CLKE", 1.26, 0.15, 2),
     "MFP": ("p", "CLKE", "CLKD", "VDDV", 0.42, 0.15, 1),
-    "MTN": ("n", "TAIL", "CLKD", "VSS", 0.42, 0.18, 1),
+    "MTN": ("n", "TAIL", "CLKD", "NFOOT", 0.42, 0.18, 1),
+    "MTC": ("n", "NFOOT", "CLK", "VSS", 0.84, 0.15, 1),
     "MIP": ("n", "FP", "INP", "TAIL", 0.42, 0.15, 1),
     "MIN": ("n", "FN", "INN", "TAIL", 0.42, 0.15, 1),
-    "MRP": ("p", "FP", "CLK", "VDDV", 0.42, 0.15, 1),
-    "MRN": ("p", "FN", "CLK", "VDDV", 0.42, 0.15, 1),
+    "MRP": ("p", "FP", "CLK", "PRE", 0.42, 0.15, 1),
+    "MRN": ("p", "FN", "CLK", "PRE", 0.42, 0.15, 1),
+    "MRH": ("p", "PRE", "CLKD", "VDDV", 0.42, 0.15, 1),
     "MTP": ("p", "PTAIL", "CLKE", "VDDV", 2.52, 0.15, 2),
     "MPP": ("p", "GP", "INP", "PTAIL", 0.64, 0.15, 1),
     "MPN": ("p", "GN", "INN", "PTAIL", 0.64, 0.15, 1),
-    "MEP": ("n", "GP", "CLKB", "VSS", 0.42, 0.15, 1),
-    "MEN": ("n", "GN", "CLKB", "VSS", 0.42, 0.15, 1),
+    "MEP": ("n", "GP", "CLKB", "PFOOT", 0.42, 0.15, 1),
+    "MEN": ("n", "GN", "CLKB", "PFOOT", 0.42, 0.15, 1),
+    "MEF": ("n", "PFOOT", "CLKE", "VSS", 0.42, 0.15, 1),
     "MUN": ("p", "GN", "FP", "VDDV", 0.55, 0.15, 1),
     "MUP": ("p", "GP", "FN", "VDDV", 0.55, 0.15, 1),
     "MGN": ("p", "OUTN", "GN", "VDDV", 0.84, 0.15, 1),
@@ -77,10 +80,10 @@ DEVICES = {
 # pairs that share their gate net. The input pairs sit side by side in one
 # orientation between an end dummy and the tap inverter (MN, MP).
 SAMPLER_COLUMNS = [
-    ("DN", "DP"), ("MIN", "MPN"), ("MIP", "MPP"), ("MN", "MP"), ("MN", "MP"), ("MTN", "MRP"),
-    ("MEP", "MTP"), ("MEN", "MTP"), (None, "MUN"), ("MFN", "MUP"), ("MCN", "MRN"),
-    ("MCN", "MCP"), ("MDN", "MDP"), (None, "MDP"), ("MFN", "MFP"), ("MSN", "MGN"), ("MXN", "MYN"),
-    ("MXP", "MYP"), ("MSP", "MGP"), ("MAN1", "MAP1"), ("MBN1", "MBP1"), ("MAN2", "MAP2"),
+    ("DN", "DP"), ("MIN", "MPN"), ("MIP", "MPP"), ("MN", "MP"), ("MN", "MP"), ("MTC", "MRP"),
+    ("MTN", "MRH"), ("MCN", "MRN"), ("MCN", "MCP"), (None, "MUN"), ("MFN", "MUP"), ("MEP", "MTP"),
+    ("MEN", "MTP"), ("MEF", None), ("MDN", "MDP"), (None, "MDP"), ("MFN", "MFP"), ("MSN", "MGN"),
+    ("MXN", "MYN"), ("MXP", "MYP"), ("MSP", "MGP"), ("MAN1", "MAP1"), ("MBN1", "MBP1"), ("MAN2", "MAP2"),
     ("MBN2", "MBP2"), ("DN", "DP"),
 ]
 # The buffer row also holds the line-reset clamp on TOUT, three fingers next to the TOUT column,
@@ -92,8 +95,8 @@ BUFFER_COLUMNS = [(None, None)] * 2 + [("MRS", None), ("MRS", "MPX"), ("MRS", No
 # CHANNEL
 # Nets on each met1 level, from the NMOS side up. Where an NMOS and a PMOS
 # terminal of different nets share a column, the NMOS net must sit lower.
-SAMPLER_LEVELS = [["TAIL", "CLKB", "SN", "QA"], ["CLKD", "SP", "QC"], ["FN", "OUTN"], ["FP", "OUTP"],
-                  ["GN", "Q"], ["GP", "QB"], ["PTAIL"], ["CLKE"], ["CLK"]]
+SAMPLER_LEVELS = [["TAIL", "CLKB", "SN", "QA"], ["CLKD", "SP", "QC"], ["NFOOT", "PFOOT"], ["FN", "OUTN"],
+                  ["FP", "OUTP"], ["GN", "Q"], ["GP", "QB"], ["PTAIL"], ["PRE", "CLKE"], ["CLK"]]
 BUFFER_LEVELS = [["TOUT", "STROBE"], ["LRST", "STROBEB"], ["T6", "CLK"]]
 
 # SAMPLER INPUTS
@@ -357,7 +360,7 @@ def ports(cell, y, top, outputs, first, tin, tout):
     if tout:
         label(cell, MET3, "TOUT", TAP_COLUMN[0], y + top - 300)
     for k, level in outputs:
-        label(cell, MET1, f"Q{first + k}", column_x(20), y + level, 260)
+        label(cell, MET1, f"Q{first + k}", column_x(22), y + level, 260)
 
 
 # MAIN
