@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TT_LIB := sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all clean macro test signoff layout-plot crossings calibration-phase calibration-bisect
+.PHONY: all clean macro test signoff layout-plot crossings energy calibration-phase calibration-convergence
 
 all: build/run_control.spice build/gds/toa_slice.gds build/gds/toa_array.gds
 
@@ -31,6 +31,8 @@ layout-plot: build/gds/toa_slice.gds layout/plot_slice.py
 
 # BENCHES AND TESTS
 macro: all
+	@echo "macro: the whole circuit on transistors at tt (ngspice, one thread, about 8 CPU minutes and 4.5 GB)."
+	@echo "macro: it prints the codes of each hit and the power, then its rows; a missed row ends in an error."
 	signoff sim signoff/hipstrobe.toml macro --corner tt
 
 JOBS ?= $(shell sh scripts/signoff_jobs.sh)
@@ -40,17 +42,19 @@ signoff: all
 	signoff run signoff/hipstrobe.toml -j $(JOBS)
 
 # SWEEPS OUTSIDE CI
-# Their figures are written down in doc/crossings.md and doc/calibration_phase.md.
-# calibration-bisect bisects both ends of the swept edge, as the sign-off's calibration bench
-# did before it was bisected at the late end and timed at the early end (design notes).
+# Their figures are written down in doc/crossings.md, doc/energy.md and doc/calibration_phase.md.
+# calibration-convergence writes doc/calibration_convergence.md.
 crossings: all
 	scripts/crossings.sh build/crossings parity sampler_offset shaper header enable_latch
+
+energy: all
+	signoff sim signoff/hipstrobe.toml energy --corner tt,slow,fast --out build/energy
 
 calibration-phase: all
 	scripts/calibration_phase.sh
 
-calibration-bisect: all
-	signoff sim signoff/hipstrobe.toml calibration_bisect --corner tt,slow,fast --out build/calibration_bisect
+calibration-convergence: all
+	scripts/calibration_convergence.sh
 
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest

@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tdc_measure as tdc
 
-KINDS = ("early", "late", "cal1", "cal2", "taps")
+KINDS = ("early", "late", "cal1", "cal2", "targets", "edge", "settings")
 BRACKET_LIMIT_PS = 5.0
 
 
@@ -20,11 +20,14 @@ def lean_bits(volts, vdd, name):
     return bits, len(undecided)
 
 
+# RECORDS
+
 def read_runs(path, kinds=KINDS):
     """Lines of 'vdd VOLTS', then one a run: kind, lead in ps, STROBE's peak, its rise in ps and one output a tap.
 
-    A line 'taps LATE PS EARLY PS' gives the two samplers of the timed early end and the times in
-    ps at which the CAL2 run's edge crossed half supply at their taps.
+    The calibration bench adds 'settings RELTOL MAXSTEP', one line 'targets LATE EARLY PREDICTED_PS'
+    naming the samplers bisected at the two ends of the window, and for each CAL run 'edge KIND CODE
+    PS PS', the half-supply crossings of the taps just before and at its code (-1 where none).
     """
     try:
         with open(path) as handle:
@@ -39,50 +42,85 @@ def read_runs(path, kinds=KINDS):
         raise tdc.MeasureError(f"{path} gives a supply that is not a number")
     runs = []
     for number, fields in enumerate(lines[1:], start=2):
-        if fields[0] == "taps" and "taps" in kinds:
-            runs.append(read_taps(fields, f"{path} line {number}"))
+        name = f"{path} line {number}"
+        if fields[0] not in kinds:
+            raise tdc.MeasureError(f"{name} is not a run")
+        if fields[0] in LINE_READERS:
+            runs.append(LINE_READERS[fields[0]](fields, name))
             continue
-        if len(fields) != 4 + tdc.TAPS or fields[0] not in kinds:
-            raise tdc.MeasureError(f"{path} line {number} is not a run")
+        if len(fields) != 4 + tdc.TAPS:
+            raise tdc.MeasureError(f"{name} is not a run")
         try:
             values = [float(field) for field in fields[1:]]
         except ValueError:
-            raise tdc.MeasureError(f"{path} line {number} holds a field that is not a number")
+            raise tdc.MeasureError(f"{name} holds a field that is not a number")
         if values[1] < 0.8 * vdd or values[2] <= 0:
-            raise tdc.MeasureError(f"{path} line {number}: the run took no full strobe")
-        bits, undecided = lean_bits(values[3:], vdd, f"{path} line {number}")
+            raise tdc.MeasureError(f"{name}: the run took no full strobe")
+        bits, undecided = lean_bits(values[3:], vdd, name)
         taps, bubbles = tdc.thermometer(bits)
         runs.append({"kind": fields[0], "lead_ps": values[0], "strobe_ps": values[2], "bits": bits,
                      "taps": taps, "bubbles": bubbles, "undecided": undecided})
     return runs
 
 
-def read_taps(fields, name):
-    if len(fields) != 5:
-        raise tdc.MeasureError(f"{name} is not a line of two timed taps")
+def numbers(fields, count, name):
+    if len(fields) != count + 1:
+        raise tdc.MeasureError(f"{name} is not a '{fields[0]}' line of {count} numbers")
     try:
-        late, late_ps, early, early_ps = float(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])
+        return [float(field) for field in fields[1:]]
     except ValueError:
         raise tdc.MeasureError(f"{name} holds a field that is not a number")
+
+
+def read_targets(fields, name):
+    late, early, predicted_ps = numbers(fields, 3, name)
     if late != int(late) or early != int(early) or not 0 <= late < early < tdc.TAPS:
-        raise tdc.MeasureError(f"{name}: the samplers {fields[1]} and {fields[3]} are not two taps in order")
+        raise tdc.MeasureError(f"{name}: the samplers {fields[1]} and {fields[2]} are not two taps in order")
     if (early - late) % 8:
         raise tdc.MeasureError(f"{name}: samplers {int(late)} and {int(early)} sit at different places of their slices")
-    if late_ps <= 0 or early_ps <= late_ps:
-        raise tdc.MeasureError(f"{name}: the CAL2 edge did not cross tap {int(late)} and then tap {int(early)}")
-    return {"kind": "taps", "late": int(late), "late_ps": late_ps, "early": int(early), "early_ps": early_ps}
+    return {"kind": "targets", "late": int(late), "early": int(early), "predicted_ps": predicted_ps}
 
 
-def boundary(runs):
-    """Lead at which the sampler that the opening run leaves unpassed flips, and that sampler's index."""
+def read_edge(fields, name):
+    if len(fields) != 5 or fields[1] not in ("cal1", "cal2"):
+        raise tdc.MeasureError(f"{name} is not the edge of a CAL run")
+    code, before_ps, after_ps = numbers(fields[1:], 3, name)
+    if code != int(code) or not 0 < code < tdc.TAPS:
+        raise tdc.MeasureError(f"{name}: {fields[2]} is not a code inside the line")
+    return {"kind": "edge", "run": fields[1], "code": int(code), "before_ps": before_ps, "after_ps": after_ps}
+
+
+def read_settings(fields, name):
+    reltol, step = numbers(fields, 2, name)
+    if not 0 < reltol < 0.01 or not 0 < step < 1e-9:
+        raise tdc.MeasureError(f"{name}: {fields[1]} and {fields[2]} are not a reltol and a maximum step")
+    return {"kind": "settings", "reltol": reltol, "step_ps": step * 1e12}
+
+
+LINE_READERS = {"targets": read_targets, "edge": read_edge, "settings": read_settings}
+
+
+def only(runs, kind):
+    found = [run for run in runs if run["kind"] == kind]
+    if len(found) != 1:
+        raise tdc.MeasureError(f"the record holds {len(found)} '{kind}' lines, not one")
+    return found[0]
+
+
+# SWEPT EDGE
+
+def boundary(runs, target=None):
+    """Lead at which sampler target flips, its index and the bracket. Without a target, the
+    sampler that the first run leaves unpassed."""
     if not runs:
         raise tdc.MeasureError("an end of the window has no runs")
-    opening = runs[0]
-    if opening["bubbles"]:
-        raise tdc.MeasureError(f"the opening run at {opening['lead_ps']:.1f} ps has bubbles")
-    target = opening["taps"]
-    if target >= tdc.TAPS:
-        raise tdc.MeasureError(f"the opening run at {opening['lead_ps']:.1f} ps passed every tap")
+    if target is None:
+        opening = runs[0]
+        if opening["bubbles"]:
+            raise tdc.MeasureError(f"the opening run at {opening['lead_ps']:.1f} ps has bubbles")
+        target = opening["taps"]
+    if not 0 <= target < tdc.TAPS:
+        raise tdc.MeasureError(f"sampler {target} is not in the line")
     passed = [run["lead_ps"] for run in runs if run["bits"][target]]
     short = [run["lead_ps"] for run in runs if not run["bits"][target]]
     if not passed or not short:
@@ -95,16 +133,33 @@ def boundary(runs):
     return (min(passed) + max(short)) / 2, target, bracket
 
 
-def bisected_bin(early, late):
-    """Bin and offset from the two boundaries: taps x bin = lead + offset, taps stepping to k + 1 at sampler k."""
-    early_lead, early_target, early_bracket = boundary(early)
-    late_lead, late_target, late_bracket = boundary(late)
-    if early_target <= late_target or early_lead <= late_lead:
-        raise tdc.MeasureError("the early end of the window does not pass more taps than the late end")
-    bin_ps = (early_lead - late_lead) / (early_target - late_target)
-    offset_ps = (early_target + 1) * bin_ps - early_lead
-    return bin_ps, offset_ps, max(early_bracket, late_bracket)
+def swept_ends(runs):
+    """(lead, sampler, bracket) of the late end, then of the early end, for the samplers the record names."""
+    targets = only(runs, "targets")
+    late = boundary([run for run in runs if run["kind"] == "late"], targets["late"])
+    early = boundary([run for run in runs if run["kind"] == "early"], targets["early"])
+    if not 0 <= late[0] < early[0] <= tdc.WINDOW_PS:
+        raise tdc.MeasureError(f"the ends at {late[0]:.1f} and {early[0]:.1f} ps are not in order inside the window")
+    return late, early
 
+
+def swept_bin(runs):
+    """Bin, offset and larger bracket of the swept edge: taps x bin = lead + offset, stepping to k + 1 at sampler k."""
+    (late_lead, late_target, late_bracket), (early_lead, early_target, early_bracket) = swept_ends(runs)
+    bin_ps = (early_lead - late_lead) / (early_target - late_target)
+    offset_ps = (late_target + 1) * bin_ps - late_lead
+    return bin_ps, offset_ps, max(late_bracket, early_bracket)
+
+
+def bracket_error_codes(runs):
+    """Largest error of 1562.5 ps over the bin that the two brackets leave, in codes."""
+    (_, late_target, late_bracket), (_, early_target, early_bracket) = swept_ends(runs)
+    bin_ps = swept_bin(runs)[0]
+    bin_error_ps = (late_bracket + early_bracket) / 2 / (early_target - late_target)
+    return tdc.CAL_SPACING_PS / bin_ps ** 2 * bin_error_ps
+
+
+# CALIBRATION PAIR
 
 def cal_codes(runs):
     cal1 = [run for run in runs if run["kind"] == "cal1"]
@@ -112,6 +167,21 @@ def cal_codes(runs):
     if len(cal1) != 1 or len(cal2) != 1:
         raise tdc.MeasureError("one CAL1 and one CAL2 run are needed")
     return cal1[0], cal2[0]
+
+
+def edge_delay_ps(runs, kind):
+    """Time from the CAL run's strobe to its edge at the tap of its code. The code steps where this
+    crosses the sampler margin, so between two time-step settings it shows how far the code moved."""
+    run = [item for item in runs if item["kind"] == kind]
+    edges = [item for item in runs if item["kind"] == "edge" and item["run"] == kind]
+    if len(run) != 1 or len(edges) != 1:
+        raise tdc.MeasureError(f"one {kind} run and its edge line are needed")
+    run, edge = run[0], edges[0]
+    if edge["code"] != run["taps"]:
+        raise tdc.MeasureError(f"the edge of {kind} was timed at code {edge['code']}, not at {run['taps']}")
+    if not 0 < edge["before_ps"] < edge["after_ps"]:
+        raise tdc.MeasureError(f"the taps around the code of {kind} did not cross in turn")
+    return edge["after_ps"] - run["strobe_ps"]
 
 
 def pair_figures(runs):
@@ -125,61 +195,21 @@ def pair_figures(runs):
     }
 
 
-def bracketing_strobe(runs, target):
-    """Mean strobe time of the two runs that bracket the step of sampler target most closely."""
-    passed = [run for run in runs if run["bits"][target]]
-    short = [run for run in runs if not run["bits"][target]]
-    nearest_passed = min(passed, key=lambda run: run["lead_ps"])
-    nearest_short = max(short, key=lambda run: run["lead_ps"])
-    return (nearest_passed["strobe_ps"] + nearest_short["strobe_ps"]) / 2
-
-
-def timed_bin(runs):
-    """Bin and offset from the bisected late end and the timed early end.
-
-    Samplers at the same place of their slices step at leads L with L + s(L) = tau + a, the
-    same margin a for both, so L_early = L_late + (tau_early - tau_late) - (s_early - s_late):
-    tau from the CAL2 run's crossings, s from the strobe times of the TOA runs.
-    """
-    late = [run for run in runs if run["kind"] == "late"]
-    early = [run for run in runs if run["kind"] == "early"]
-    timed = [run for run in runs if run["kind"] == "taps"]
-    if len(timed) != 1 or len(early) != 1:
-        raise tdc.MeasureError("the timed early end needs one line of timed taps and one early run")
-    timed, early = timed[0], early[0]
-    late_lead, late_target, bracket = boundary(late)
-    if timed["late"] != late_target:
-        raise tdc.MeasureError(f"the taps were timed for sampler {timed['late']}, not for the late end's {late_target}")
-    if early["bubbles"]:
-        raise tdc.MeasureError(f"the early run at {early['lead_ps']:.1f} ps has bubbles")
-    if abs(early["taps"] - (timed["early"] + 1)) > 1:
-        raise tdc.MeasureError(f"the early run passed {early['taps']} taps where the line's delay puts the step "
-                               f"of sampler {timed['early']}: the timed early end does not hold")
-    late_strobe = bracketing_strobe(late, late_target)
-    early_lead = late_lead + (timed["early_ps"] - timed["late_ps"]) - (early["strobe_ps"] - late_strobe)
-    bin_ps = (early_lead - late_lead) / (timed["early"] - late_target)
-    offset_ps = (late_target + 1) * bin_ps - late_lead
-    return bin_ps, offset_ps, bracket
-
-
-def swept_bin(runs):
-    """Bin, offset and bracket of the swept edge, timed at the early end where the record says so."""
-    if any(run["kind"] == "taps" for run in runs):
-        return timed_bin(runs)
-    return bisected_bin([run for run in runs if run["kind"] == "early"],
-                        [run for run in runs if run["kind"] == "late"])
-
+# FIGURES
 
 def figures(runs):
     bin_ps, offset_ps, bracket_ps = swept_bin(runs)
     cal1, cal2 = cal_codes(runs)
     difference = cal2["taps"] - cal1["taps"]
-    strobes = [run["strobe_ps"] for run in runs if run["kind"] in ("early", "late")]
+    swept = [run for run in runs if run["kind"] in ("early", "late")]
+    coded = swept + [cal1, cal2]
+    strobes = [run["strobe_ps"] for run in swept]
     return {
         "bin_ps": bin_ps,
         "toa_strobe_spread_ps": max(strobes) - min(strobes),
         "cal_strobe_spacing_ps": cal2["strobe_ps"] - cal1["strobe_ps"],
         "bracket_ps": bracket_ps,
+        "bracket_error_codes": bracket_error_codes(runs),
         "cal1_code": cal1["taps"],
         "cal2_code": cal2["taps"],
         "cal_difference_codes": difference,
@@ -187,8 +217,8 @@ def figures(runs):
         "offset_ps": offset_ps,
         # CAL1's code is a floor, so its centre stands half a bin above it
         "offset_error_ps": (cal1["taps"] + 0.5) * bin_ps - tdc.CAL1_STROBE_LEAD_PS - offset_ps,
-        "bubbles": max(run["bubbles"] for run in runs if run["kind"] != "taps"),
-        "undecided_bits": sum(run["undecided"] for run in runs if run["kind"] != "taps"),
+        "bubbles": max(run["bubbles"] for run in coded),
+        "undecided_bits": sum(run["undecided"] for run in coded),
     }
 
 

@@ -1,20 +1,36 @@
-hipstrobe calibration: one CAL1, CAL2 pair and the swept-edge bin from a bisected late end and a timed early end
+hipstrobe calibration: one CAL1, CAL2 pair and the swept-edge bin bisected at both ends of the window
 .include $ROOT/cells/toa_line.spice
 .include $ROOT/cells/hipstrobe.spice
 .include $ROOT/benches/calibration_fixture.spice
+
+* TIME-STEP SCALE
+* The convergence run sets time_scale=0.5, which halves reltol and the maximum step. The source
+* only carries the value into the control block.
+.param time_scale=1
+VSCALE time_scale_s 0 {time_scale}
 
 * The codes are read at T + 3 ns. At slow the TOA strobe crosses half supply 1.33 ns after T
 * and the drawn samplers take most of a nanosecond more to settle. The sources change with
 * alter, since alterparam and reset would expand and parse the netlist again (about 30 s a
 * run). Direct Newton iteration never converges on the line's operating point, so it is
-* skipped for gmin stepping (250 iterations against 650). Steps stay within 50 ps: with steps
-* of up to 180 ps the TOA strobe of a late hit at slow left 4 to 8 ps later, as the time-step
-* control let the enable latch's slow regeneration take long steps.
+* skipped for gmin stepping (250 iterations against 650).
 
 .tran 50p 9n
 
 .control
 option noopiter
+
+* TIME STEPS
+* With the sign-off's reltol the line runs about 1% slow and the CAL codes move by a code, so
+* this bench alone takes reltol = 1e-4. Steps stay within 50 ps: with steps of up to 180 ps the
+* TOA strobe of a late hit at slow left 4 to 8 ps later, as the time-step control let the enable
+* latch's slow regeneration take long steps.
+let scale = @vscale[dc]
+let tolerance = 1e-4 * scale
+let longest = 50e-12 * scale
+option reltol=$&tolerance
+set longest = $&longest
+
 save v(vddv) v(strobe)
 let k = 0
 while k lt 96
@@ -33,105 +49,80 @@ set supply = $&supply
 let half = supply / 2
 set half = $&half
 echo vdd $supply > calibration.txt
+echo settings $&tolerance $&longest >> calibration.txt
 
-* SWEPT EDGE: THE LATE END BY BISECTION, THE EARLY END BY THE LINE'S OWN DELAY
-* Sampler k passes when the strobe, s(L) after T, comes at least a margin a after its tap
-* crosses half supply, tau_k after the hit at T - L. Its code steps at the hit lead L_k with
-* L_k + s(L_k) = tau_k + a. Samplers that sit at the same place of their slices (k the same
-* modulo 8) have the same margin, so for two of them
-*   L_e - L_l = tau_e - tau_l - (s(L_e) - s(L_l)).
-* The late end, where the strobe of a late hit leaves later as the enable latch regenerates,
-* is bisected on the first sampler that an opening run at a hit lead of 0.10 ns leaves unpassed.
-* The early end is the sampler of the same place whose step falls last before a hit lead of
-* 1.95 ns: its tap delay comes from the CAL2 run, whose edge passes both taps well before its
-* strobe, and its strobe time from one TOA run half a bin beyond that step, where the strobe moves far less
-* with the hit lead than at the late end. That run must then pass the sampler and not two beyond it.
-* Runs: the late opening, CAL1, CAL2, five halvings, the early run.
+* RUNS
+* Phases: 0 CAL1, 1 CAL2, 2 late opening at a hit lead of 0.10 ns, 3 early opening at 1.95 ns,
+* 4 halvings at the late end, 5 search at the early end, 6 done.
+* The late end is bisected on the first sampler that the late opening leaves unpassed. The early
+* end is bisected on the last sampler at the same place of its slice (k the same modulo 8) that
+* the early opening passes, so that both ends share one sampler margin. Its step is first
+* predicted from the early opening's tap crossings and strobe against the late end, and two runs
+* a bracket apart around the prediction usually close it. Both ends stop at a bracket that holds
+* the row's error from the brackets under 0.05 code.
 * Search state is kept in variables, because vectors made after a transient die with its plot.
-set count = 0
-set late_target = -1
+set phase = 0
+set lead = 0
+set late_runs = 0
+set early_runs = 0
 set cal_estimate = 0
-set cal2_code = 0
-set cal2_plot = none
-while $count lt 9
-  if $count eq 0
-    set kind = late
-    set lead = 0.10e-9
-  end
+while $phase lt 6
   set move_pulse = 1
-  if $count eq 1
+  if $phase eq 0
     set kind = cal1
     set move_pulse = 0
     alter vcal1 = $supply
   end
-  if $count eq 2
+  if $phase eq 1
     set kind = cal2
     set move_pulse = 0
     alter vcal1 = 0
     alter vcal2 = $supply
   end
-  if $count eq 3
+  if $phase eq 2
     set kind = late
     alter vcal2 = 0
-    let late_high = 0.10e-9 + 1.6 * $cal_estimate
-    set late_low = 0.10e-9
-    set late_high = $&late_high
+    set lead = 0.10e-9
   end
-  if $count ge 3
-    if $count lt 8
-      let next = ($late_low + $late_high) / 2
-      set lead = $&next
-    end
-  end
-  if $count eq 8
-    * EARLY END: taps of the late target's place, timed in the CAL2 run
+  if $phase eq 3
     set kind = early
-    setplot $cal2_plot
-    let late_lead = ($late_low + $late_high) / 2
-    let top = $cal2_code - 3
-    if top gt 95
-      let top = 95
-    end
-    let late_tap = -1
-    let early_target = -1
-    let early_tap = -1
-    let early_lead = -1
-    let k = $late_target
-    while k le top
-      let j = floor(k / 8)
-      let i = k - 8 * j
-      let tap = -1
-      if i eq 7
-        meas tran tap when v(xline.t$&k)=$half cross=1
-      else
-        meas tran tap when v(xline.xs{$&j}.t$&i)=$half cross=1
+    set lead = 1.95e-9
+  end
+  if $phase eq 4
+    set kind = late
+    let next = ($late_low + $late_high) / 2
+    set lead = $&next
+  end
+  if $phase eq 5
+    set kind = early
+    * Where the prediction missed, the search steps away from it by one bracket, then two,
+    * four and so on, so that a miss of a few picoseconds costs a run or two, not a bin.
+    let next = $predicted - $limit / 2
+    if $early_runs gt 0
+      let next = ($early_low + $early_high) / 2
+      if $early_low lt 0
+        let next = $early_high - $early_step
+        let step = 2 * $early_step
+        set early_step = $&step
       end
-      if k eq $late_target
-        let late_tap = tap
-      else
-        let predicted = late_lead + tap - late_tap
-        if predicted le 1.95e-9
-          let early_target = k
-          let early_tap = tap
-          let early_lead = predicted
+      if $early_low ge 0
+        if $early_found eq 0
+          let next = $early_low + $early_step
+          let step = 2 * $early_step
+          set early_step = $&step
         end
       end
-      let k = k + 8
     end
-    let late_tap_ps = late_tap * 1e12
-    let early_tap_ps = early_tap * 1e12
-    echo taps $late_target $&late_tap_ps $&early_target $&early_tap_ps >> calibration.txt
-    let next = early_lead + 0.5 * $cal_estimate
     set lead = $&next
   end
 
-  * PULSE stays where the late opening put it in the CAL runs, which must ignore it
+  * PULSE stays where it was in the CAL runs, which must ignore it
   if $move_pulse eq 1
     let start = 5.96e-9 - $lead
     let top = 6.04e-9 - $lead
     alter @vpulse[pwl] = [ 0 0 $&start 0 $&top $supply ]
   end
-  tran 50p 9n
+  tran $longest 9n
   let last = length(time) - 1
   let codes = vector(96)
   let k = 0
@@ -142,50 +133,157 @@ while $count lt 9
   let peak = vecmax(v(strobe))
   let strobe_at = -1
   meas tran strobe_at when v(strobe)=$half rise=1
+  set strobe_at = $&strobe_at
   let rise_ps = strobe_at * 1e12
   let lead_ps = $lead * 1e12 * $move_pulse
   echo $kind $&lead_ps $&peak $&rise_ps $&codes >> calibration.txt
 
   let ones = 0
-  let k = 0
-  while k lt 96
+  let first = -1
+  let k = 95
+  while k ge 0
     if codes[k] gt $half
       let ones = ones + 1
+    else
+      let first = k
     end
-    let k = k + 1
+    let k = k - 1
   end
-  if $count eq 0
-    let first = -1
-    let k = 95
-    while k ge 0
-      if codes[k] lt $half
-        let first = k
+
+  * CAL EDGE: half-supply crossings of the taps on either side of the code, for the convergence run
+  if $phase lt 2
+    let edge_ps = vector(2) * 0 - 1
+    let n = 0
+    while n lt 2
+      let k = ones - 1 + n
+      if k ge 0
+        if k lt 96
+          let j = floor(k / 8)
+          let i = k - 8 * j
+          let crossing = -1
+          if i eq 7
+            let swing = vecmax(v(xline.t$&k)) - vecmin(v(xline.t$&k))
+            if swing gt $half
+              meas tran crossing when v(xline.t$&k)=$half cross=1
+            end
+          else
+            let swing = vecmax(v(xline.xs{$&j}.t$&i)) - vecmin(v(xline.xs{$&j}.t$&i))
+            if swing gt $half
+              meas tran crossing when v(xline.xs{$&j}.t$&i)=$half cross=1
+            end
+          end
+          if crossing gt 0
+            let edge_ps[n] = crossing * 1e12
+          end
+        end
       end
-      let k = k - 1
+      let n = n + 1
     end
-    set late_target = $&first
+    echo edge $kind $&ones $&edge_ps >> calibration.txt
   end
-  if $count eq 1
+
+  if $phase eq 0
     set cal1_code = $&ones
   end
-  if $count eq 2
+  if $phase eq 1
     set cal2_code = $&ones
-    set cal2_plot = $curplot
     let estimate = 1.5625e-9 / ($cal2_code - $cal1_code)
     set cal_estimate = $&estimate
   end
-  if $count ge 3
-    if $count lt 8
-      let bit = codes[$late_target]
-      if bit gt $half
-        set late_high = $lead
+  if $phase eq 2
+    set late_target = $&first
+    set late_low = $lead
+    set late_low_strobe = $strobe_at
+    let high = $lead + 1.6 * $cal_estimate
+    set late_high = $&high
+    set late_high_strobe = $strobe_at
+  end
+  if $phase eq 3
+    * EARLY TARGET AND ITS TAP DELAY FROM THE LATE TARGET, IN THIS RUN
+    let early_target = $late_target + 8 * floor((first - 1 - $late_target) / 8)
+    set early_target = $&early_target
+    set early_low = -1
+    set early_high = $lead
+    set early_strobe = $strobe_at
+    let crossing = vector(2)
+    let n = 0
+    while n lt 2
+      let k = $late_target
+      if n eq 1
+        let k = $early_target
+      end
+      let j = floor(k / 8)
+      let i = k - 8 * j
+      let tap = -1
+      if i eq 7
+        meas tran tap when v(xline.t$&k)=$half cross=1
       else
-        set late_low = $lead
+        meas tran tap when v(xline.xs{$&j}.t$&i)=$half cross=1
+      end
+      let crossing[n] = tap
+      let n = n + 1
+    end
+    let tap_span = crossing[1] - crossing[0]
+    set tap_span = $&tap_span
+    let limit = 0.05 * ($early_target - $late_target) * $cal_estimate * $cal_estimate / 1.5625e-9
+    set limit = $&limit
+    set early_step = $&limit
+    set early_found = 0
+  end
+  if $phase eq 4
+    let bit = codes[$late_target]
+    if bit gt $half
+      set late_high = $lead
+      set late_high_strobe = $strobe_at
+    else
+      set late_low = $lead
+      set late_low_strobe = $strobe_at
+    end
+    let late_runs = $late_runs + 1
+    set late_runs = $&late_runs
+  end
+  if $phase eq 5
+    let bit = codes[$early_target]
+    if bit gt $half
+      set early_high = $lead
+      set early_found = 1
+    else
+      set early_low = $lead
+    end
+    let early_runs = $early_runs + 1
+    set early_runs = $&early_runs
+    if $early_low ge 0
+      let width = $early_high - $early_low
+      if width le 1.001 * $limit
+        set phase = 6
       end
     end
+    if $early_runs ge 12
+      set phase = 6
+    end
   end
-  let count = $count + 1
-  set count = $&count
+  if $phase eq 4
+    let width = $late_high - $late_low
+    if width le 1.001 * $limit
+      set phase = 5
+    end
+    if $late_runs ge 9
+      set phase = 5
+    end
+    if $phase eq 5
+      * L_early + s(L_early) - tau_early = L_late + s(L_late) - tau_late: one margin for one place
+      let late_lead = ($late_low + $late_high) / 2
+      let late_strobe = ($late_low_strobe + $late_high_strobe) / 2
+      let predicted = late_lead + $tap_span - ($early_strobe - late_strobe)
+      set predicted = $&predicted
+      let predicted_ps = predicted * 1e12
+      echo targets $late_target $early_target $&predicted_ps >> calibration.txt
+    end
+  end
+  if $phase lt 4
+    let phase = $phase + 1
+    set phase = $&phase
+  end
 end
 .endc
 .end

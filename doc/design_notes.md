@@ -31,6 +31,26 @@ Figures name the bench and corner that showed them.
   it was 0.19 to 0.25 bin at slow. We kept L = 0.15 um, and the idle power at each corner is
   stated instead.
 
+- **Crowbar at the strobe's fall.** Both integrator tails kept conducting into their precharge
+  for 370 to 590 ps after the local CLK fell, because the tails hang on the late phases CLKD and
+  CLKE while the precharge hung on CLK and CLKB: about 62 fJ a sampler. A CLK foot under the NMOS
+  tail and a CLKD head over the FP and FN precharge now break before make. A CLKE foot under the
+  G-node precharge limits the PMOS side's overlap to CLKE's rise. The strobe's fall went from
+  1648 to 1212 fJ a slice at tt (slice bench, extracted).
+- **A CLKB head on the PMOS tail slowed the odd samplers.** A 2.52 um PMOS head on CLKB, the
+  strict break before make on the PMOS side, loaded CLKB and slowed both integrators: Q was set
+  only 1.34 ns after the strobe at slow, and with a lighter CLKE pull-down the parity skew read
+  0.309 bin at tt and -0.724 at slow (parity bench, extracted). It also added 180 fJ to the
+  strobe's rise. We dropped the head and kept the CLKE foot.
+- **Longer FP and FN wiring shifted the parity.** The first arrangement of the new columns
+  lengthened FP and FN to 5.4 fF, and the skew moved from 0.076 to 0.251 bin at tt. MUN and MUP
+  now sit next to the precharge devices.
+- **Lighter phases moved the parity.** One device at a time in the extracted netlist, parity
+  bench at tt: halving the CLK foot made the even samplers 14 ps slower (-0.25 bin), halving MDP
+  gave about -0.09 bin, and halving MCN was neutral but added 32 ps of latency to both parities
+  and moved the skew to -0.54 bin at slow with a lighter MFN. MFN at 1.26 um alone brought slow
+  from 0.160 to -0.081 bin, and we kept that.
+
 ## TOA slice layout
 
 - **First drawing loaded taps and samplers far too much.** NMOS on the left and PMOS on the
@@ -141,6 +161,21 @@ Figures name the bench and corner that showed them.
   time constants, so the runt row is met only as long as the latch stays that slow by chance;
   the latch itself must get faster (enable_settling).
 
+- **LRST under evaluating samplers.** LRST came two stages after line_reset while the strobe
+  falls about nine stages later, so it rose 292 ps before the last slice's sampler clock fell (shaper
+  bench, tt) and the line reset under samplers still evaluating. LRST now also needs STROBE low:
+  +308 ps at tt, +503 ps at slow and +217 ps at fast (row lrst_after_strobe).
+- **Shaper bench loads.** The bench carried 80 fF of strobe spine for 18 slices, while each
+  extracted slice carries 15.2 fF of STROBE wire and 9.7 fF of LRST. With 12 slices the spine
+  sees about 260 fF and LRST 140 fF, and the strobe offset reads 625 ps at tt against 563.
+- **d2 of ten time constants, dropped.** Eight inverters with 0.35 um channels after the long-PMOS
+  d2 stage gave 10.35 latch time constants at slow with no runt, and passed the 0.78 ns CAL latch
+  clock (enable_latch bench in a copy, with CLK starting low so that the 1.5 ns d2 does not hold
+  the line reset past its early PULSE). They add 521 ps of strobe offset at ff, 1.98 V, -20 C,
+  about 13 taps where the line's 15% margin leaves 5, and about 80 fJ a period of idle energy at
+  tt (shaper bench). The line would have to grow by two slices, so d2 stays at 394 ps (2.7 time
+  constants at slow).
+
 ## Power header
 
 - **Header leakage.** pfet_01v8 at L = 0.15 um leaks about 44 nA/um at ff, 85 C, against 0.14 at
@@ -179,6 +214,20 @@ Figures name the bench and corner that showed them.
 
 - **Tie cell pin left open.** Yosys' hilomap left the LO pin of conb_1 unconnected in the SPICE
   netlist. The netlister now ties constant inputs to the rails, and no tie cell is used.
+
+- **An overflow hit locked run control.** The target latches opened on CLK and advance, with
+  advance made from live STROBED and THERM_LAST. THERM_LAST rises about 0.7 ns after STROBED,
+  since its sampler must decide first, so a pulse of advance loaded CAL1 into the targets while
+  the mode stayed TOA. MODE_SET then stayed low, and the line reset and STROBED were held until
+  RST_N: in the whole macro at tt a hit at a lead of 8 ns left every later period reading every
+  tap. Only the clock gate's own latch, which closes at the CLK fall, takes advance now. Two
+  latches gated by the encoder clock hold the old mode for the comparator, and MODE_SET is the
+  inverse of advance while CLK is high, where the shaper holds the line reset anyway. The
+  run_control bench with THERM_LAST 0.7, 2 and 8 ns after STROBED gives 12 errors with the old
+  logic and none with the new at tt, slow and fast.
+- **abc took a low-power isolation cell.** With the new logic abc mapped a buffer onto
+  lpflow_isobufsrc_1, which the netlister does not expect. The Yosys script now keeps abc off
+  the lpflow cells.
 
 ## Calibration
 
