@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, and the first cut once after it was
-built. The first two rounds worked cases through the plan by hand and ran no simulation. The findings below are kept in our own words, each with the
+The plan was reviewed twice before any circuit existed, the first cut once after it was
+built, and the drawn macro once. The first two rounds worked cases through the plan by hand and ran no simulation. The findings below are kept in our own words, each with the
 fix that the plan took and the bench or test that covers it. A cover marked *not built yet*
 names a bench or block that does not exist yet; its case is then listed in signoff/pending.
 
@@ -278,3 +278,100 @@ make target whose results are written down.
        to 0.25 bin at slow, so they stay at 0.15 um. The idle power at each corner is in the
        README.
      - macro bench (idle_uw at every corner, in the README)
+
+Fourth round
+------------
+
+The fourth round was held on the drawn macro after the corners were closed: a clean-clone
+sign-off, the netlists, benches and design notes, short block runs on the extracted slice, and
+whole-macro runs of cases that CI did not hold. Each finding is covered by a bench that CI runs,
+or by a make target whose results are written down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - An overflow hit (every tap passed before the strobe) locked the macro until RST_N.
+       THERM_LAST rises only once its sampler has decided, about 0.7 ns after STROBED, and
+       meanwhile the target latches, open while CLK was high, took CAL1 from the live
+       STROBED. The mode stayed TOA, MODE_SET stayed low and the line reset was never
+       released.
+     - Run control takes its next mode only through the clock gate's own latch, which closes
+       at the CLK fall. MODE_SET is the inverse of the gate's input while CLK is high, and in a
+       period that moves the mode it rises once both mode pins show the successor of the mode
+       held in two latches clocked by the gated clock.
+     - run_control bench with THERM_LAST 0.7, 2 and 8 ns after STROBED and a hit after each
+       overflow (row mode_sequence, every corner; the former logic gives 12 errors at tt);
+       macro bench with an overflow hit 8.5 ns before T followed at once by a hit at lead
+       0.05 ns (row overflow_recovery, every corner)
+   * - W2
+     - high
+     - The power row read 92.8 uW at tt. Every strobe reached all 18 slices while the longest
+       run at the fastest corner passes 78 taps.
+     - The line has 12 slices (96 taps), the longest run at ff, 1.98 V, -20 C plus at least
+       15%. The fixes of W3 and W4 below, and the idle reference taken two periods after
+       the last hit (W5). Strobes for only the slices that the edge has reached were drawn
+       and dropped, since their enable came too late (design notes). The row still misses at
+       tt and stands in signoff/pending.
+     - macro bench (row power, tt); cal_pair bench at ff, 1.98 V, -20 C (row line_length,
+       CAL2 at most 83 taps); make energy (doc/energy.md)
+   * - W3
+     - high
+     - Both integrator tails conducted into precharge at the strobe's fall, about 62 fJ a
+       sampler.
+     - A CLK foot under the NMOS tail and a CLKD head over its precharge break before make.
+       A CLKE foot under the G-node precharge limits the PMOS side's overlap to CLKE's rise.
+       The strobe's fall went from 1648 to 1212 fJ a slice at tt (slice bench, extracted).
+     - slice bench (strobe_rise_fj, strobe_fall_fj); parity and sampler_offset benches
+   * - W4
+     - medium
+     - LRST reached the taps before the strobe fell, so passed samplers fired their other
+       side while the line reset under them.
+     - LRST is line_reset and STROBED and STROBE low: it rises 308 ps (tt), 503 ps (slow)
+       and 217 ps (fast) after the last slice's sampler clock has fallen.
+     - shaper bench (row lrst_after_strobe); energy bench refuses a record where LRST rises
+       before the strobe falls
+   * - W5
+     - medium
+     - The idle period read 383 fJ (15.3 uW), 9 uW of it unaccounted, and followed the last
+       hit's CAL2 directly.
+     - An energy account of each block and event, with the idle period taken two periods
+       after the last hit. The period that follows CAL2 still carries the mode change, the
+       line reset's release and VDDV's recovery.
+     - energy bench (make energy, doc/energy.md); macro bench takes its idle reference in
+       the second of two idle periods
+   * - W6
+     - high
+     - The calibration row's bin came from one transient's tap delays at the early end, not
+       from a swept edge.
+     - Both ends of the window are bisected, on samplers at the same place of their slices,
+       and the bin is the lead difference over the sampler difference.
+     - calibration bench (row calibration, every corner; row calibration_bracket)
+   * - W7
+     - high
+     - The CAL codes moved with the time step, and the row at tt was decided by it.
+     - The calibration bench runs at reltol = 1e-4 with steps of at most 50 ps. Halving both
+       moves no CAL code at tt and moves 1562.5 ps over the bin by 0.012 code.
+     - make calibration-convergence (doc/calibration_convergence.md)
+   * - W8
+     - medium
+     - A pending reason was false: ten enable-latch time constants of d2 add about 13 taps at
+       the fastest corner, not a run past the line's end.
+     - Reason corrected. A d2 of eight long-channel inverters reached 10.35 time constants at
+       slow with no runt, but added 521 ps of strobe offset (13 taps) at ff, 1.98 V, -20 C,
+       where the line's margin leaves 5, and 80 fJ of idle energy a period. It was dropped.
+     - enable_latch bench (row enable_settling, pending)
+   * - W9
+     - medium
+     - READY came 39.2 ns after PD at ff, 1.62 V, 85 C in the header bench, later than at
+       slow.
+     - None needed: the whole macro at ff, 1.62 V, 85 C wakes in 94.3 ns (READY 33.5 ns
+       after PD), within the 100 ns of the wake-up row.
+     - wakeup bench at that crossing, once (doc/crossings.md)

@@ -70,14 +70,22 @@ not run again on it:
 | fs, 1.8 V, -20 C | 52.4 ps | 474 ps | 1000 ps |
 | fs, 1.8 V, 85 C | 53.9 ps | 506 ps | 1000 ps |
 
+The whole macro's wake-up ran once at ff, 1.62 V, 85 C, on the line of twelve slices with the
+cells of commit "Line of twelve slices (96 taps)" (`signoff sim` of the wakeup bench with a
+configuration that adds that corner, nominal, PD released so that READY lands 1.7 ns after a
+CLK rise, the worst phase). READY came 33.5 ns after PD and the first code was registered
+94.3 ns after PD, within the 100 ns of the wake-up row, so the header's reference was left as
+it is. The in-rush was 1.77 mA.
+
 ## What missed and what was not run
 
 - The parity skew misses its 0.1 bin at sf, -20 C and at fs, 85 C, as it does at slow. It
   stands in signoff/pending with the row parity_skew.
 - The enable latch's d2 is about eight time constants at both ff crossings and two at slow,
   against ten. It stands in signoff/pending with the row enable_settling.
-- READY comes 39.2 ns after PD at ff, 1.62 V, 85 C, over the plan's 20 ns budget, because the
-  header's reference current falls when hot. The wake-up row is set at slow and holds there.
+- READY comes 39.2 ns after PD at ff, 1.62 V, 85 C in the header bench, over the plan's 20 ns
+  budget, because the header's reference current falls when hot. In the whole macro there it
+  is 33.5 ns, and the wake-up is 94.3 ns against 100.
 - In some mismatch samples at the ff crossings the enable_latch bench found no balance point
   and printed no figure for that sample.
 - Not run at the crossings: every bench but the parity search at fs, 85 C, the runs marked not

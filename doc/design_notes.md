@@ -109,6 +109,30 @@ Figures name the bench and corner that showed them.
   rising taps at tt, slow and fast, and the slice's mean bin is back at 53.2 ps at tt (slice
   bench, extracted). T6 carries the finger's gate and its run to the buffer row, 3 ps on tap 6.
 
+- **Taps that no run reaches.** The line of 144 taps was sized for the plan's 21 ps taps, while
+  the drawn taps are 40 ps at the fastest, and CAL2, the longest run, reads 78 at ff, 1.98 V,
+  -20 C. The other 60 taps and their samplers were strobed three times a hit, leaked, and were
+  simulated in every whole-line run. The line now has twelve slices (96 taps): the longest run at
+  the fastest crossing plus at least 15% (row line_length). The power at tt went from 92.8 to
+  71.3 uW (macro bench, with the idle reference as before) and a whole-line run from 6 to 4.5 GB.
+- **Strobes only for the slices that the edge has reached, dropped.** Each slice's first strobe
+  buffer stage became a NAND with an enable that a latch took, at the strobe's rise, from an
+  inverter on the TIN of the slice before, and a 0.84 um clear NMOS on every Q held the samplers
+  at 0 between runs, so that a slice left unstrobed reads 0. Drawn, DRC clean and LVS matched, an
+  unstrobed slice cost 19 fJ against 2489 fJ strobed (slice bench, tt, extracted). But the
+  enable reached the slice 396 ps (tt) to 596 ps (slow) after the edge entered the slice before,
+  through three inverters, 140 um of met3, the latch and its output, while the edge needs only
+  eight taps (428 and 630 ps) to reach the slice, and the samplers decide about 360 ps after the
+  strobe rises. An edge in the first taps of a slice was then left unstrobed or strobed late, so
+  the change was not landed. An enable from two or three slices back, with a path well under
+  eight taps, would keep the saving (about 15 of 36 slice strobes a hit at tt).
+- **Where a hit's energy goes on the line of twelve slices.** The energy account (make energy,
+  tt) puts 127 of the 134 pJ of a hit in the line and 7.2 pJ in the shaper. Of each run's 42 pJ
+  in the line, about 23 pJ is the strobe of twelve slices and about 18 pJ comes in the 3 ns from
+  LRST, the rest of the samplers' precharge and the clamps' fight with tap 7 in every slice that
+  the edge passed before LRST. The edge runs on for the strobe's width, 1.8 ns at tt, so about
+  three more slices fight than the code shows.
+
 ## Edge shaper
 
 - **Transmission-gate enable latch missed a hit at lead 0.05 ns.** Its feedback switched on
