@@ -7,7 +7,7 @@ hipstrobe wake-up from power-down at the worst phase of PD against CLK, a hit in
 * synchroniser then waits for the next rise. READY 0.3 ns after the pin's edge still reached
 * the first flop in time at slow, because CLK arrives there late. The post script fails if
 * READY has moved out of that phase. The run stops once the first code's CAL2 is registered.
-.param release=3.3n first=33.1n
+.param release=3.3n first=30.4n
 
 * SUPPLY AND SOURCES
 VDD vdd 0 {vdd}

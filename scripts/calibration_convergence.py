@@ -92,6 +92,7 @@ def main(folder, corners):
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     results, missing = {}, []
+    borrowed = []
     for corner in corners:
         for scale in SCALES:
             run = os.path.join(folder, f"{corner}_{scale}")
@@ -101,6 +102,9 @@ def main(folder, corners):
                 missing.append(f"- {corner}, time_scale {scale}: {error}")
                 continue
             lines.append(row(corner, scale, results[corner, scale], usage(run + ".time")))
+            if os.path.exists(os.path.join(run, "source.txt")):
+                borrowed.append(f"- {corner}, time_scale {scale}: the sign-off's own run in "
+                                f"{open(os.path.join(run, 'source.txt')).read().strip()}")
     lines += [
         "",
         "## Movement from the sign-off's settings to half of them",
@@ -112,6 +116,8 @@ def main(folder, corners):
     for corner in corners:
         if (corner, "1") in results and (corner, "0.5") in results:
             lines.append(moved(corner, results[corner, "1"], results[corner, "0.5"]))
+    if borrowed:
+        lines += ["", "## Runs taken from the sign-off", ""] + borrowed
     if missing:
         lines += ["", "## Runs without a record", ""] + missing
     print("\n".join(lines))

@@ -70,6 +70,20 @@ not run again on it:
 | fs, 1.8 V, -20 C | 52.4 ps | 474 ps | 1000 ps |
 | fs, 1.8 V, 85 C | 53.9 ps | 506 ps | 1000 ps |
 
+The slice and parity benches ran again at each crossing on the slice whose samplers break before
+make at the strobe's fall (`SAMPLES=0 JOBS=2 CORNERS="sf_cold sf_hot fs_cold fs_hot fast_hot_low
+fast_cold_high" scripts/crossings.sh build/xing slice parity` on commit "Pending, design review
+(fourth round), design notes and crossings for the lean line", extracted, nominal):
+
+| crossing | bin | line reset to the slice at rest | strobe energy a slice | parity skew |
+|---|---|---|---|---|
+| ff, 1.62 V, 85 C | 54.8 ps | 480 ps | 2026 fJ | -0.029 bin |
+| ff, 1.98 V, -20 C | 40.3 ps | 349 ps | 2975 fJ | 0.085 bin |
+| sf, 1.8 V, -20 C | 55.5 ps | 474 ps | 2396 fJ | 0.242 bin, missed |
+| sf, 1.8 V, 85 C | 54.0 ps | 469 ps | 2488 fJ | 0.087 bin |
+| fs, 1.8 V, -20 C | 52.7 ps | 472 ps | 2442 fJ | -0.006 bin |
+| fs, 1.8 V, 85 C | 54.3 ps | 502 ps | 2550 fJ | -0.305 bin, missed |
+
 The whole macro's wake-up ran once at ff, 1.62 V, 85 C, on the line of twelve slices with the
 cells of commit "Line of twelve slices (96 taps)" (`signoff sim` of the wakeup bench with a
 configuration that adds that corner, nominal, PD released so that READY lands 1.7 ns after a
@@ -79,8 +93,10 @@ it is. The in-rush was 1.77 mA.
 
 ## What missed and what was not run
 
-- The parity skew misses its 0.1 bin at sf, -20 C and at fs, 85 C, as it does at slow. It
-  stands in signoff/pending with the row parity_skew.
+- The parity skew misses its 0.1 bin at sf, -20 C (0.242 bin) and at fs, 85 C (-0.305 bin) on
+  the current slice, a little more than on the slice before (0.157 and -0.272). At the three
+  corners it now holds. The misses at these crossings stand in signoff/pending
+  (parity_crossings).
 - The enable latch's d2 is about eight time constants at both ff crossings and two at slow,
   against ten. It stands in signoff/pending with the row enable_settling.
 - READY comes 39.2 ns after PD at ff, 1.62 V, 85 C in the header bench, over the plan's 20 ns
