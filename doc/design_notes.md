@@ -333,6 +333,24 @@ Figures name the bench and corner that showed them.
   control let the enable latch's slow regeneration take long steps. The calibration bench keeps
   steps of at most 50 ps.
 
+- **The swept bin was not from a swept edge at the early end.** The early end was timed from one
+  transient's tap crossings and checked against one run to within a code. Both ends are now
+  bisected on samplers at the same place of their slices. The early end's step is predicted from
+  the early opening run's tap crossings and strobe against the late end, then bracketed by two
+  runs; where the prediction misses (3 ps at slow in a first run, against a 2.6 ps bracket), the
+  search steps away from it by one bracket, then two, four and so on, instead of a whole bin.
+- **The CAL codes moved with the time step.** The sign-off's default reltol runs the line about
+  1% slow. The calibration bench now sets reltol = 1e-4 inside its deck, so only it pays. With
+  reltol and the maximum step both halved no CAL code moves at tt, slow or fast, and 1562.5 ps
+  over the bin moves by 0.015, 0.006 and 0.029 code (doc/calibration_convergence.md). A change of
+  reltol between `stop` and `resume` inside one transient is not applied by ngspice, so the
+  tighter setting holds for whole runs.
+- **Two runs meant to be compared had simulated different cells.** A run at tt read CAL1 = 36
+  and a later tight run 35, on a sampler edited in between. The convergence script now refuses a
+  pair whose netlists differ.
+- **A record line lost a field.** The hit lead was unset in the CAL runs, so their lines lacked
+  it and signoff voided the run. It is now set to 0 before the first run.
+
 ## Benches
 
 - **Wake-up phase moved.** With the drawn slice, READY came 31.3 ns after PD, 6.1 ns after a
@@ -407,3 +425,11 @@ Figures name the bench and corner that showed them.
   same benches took 103 (macro 36.9). Open.
 - **Runs killed for memory, again.** Five whole-line runs at once on 23 GB made the kernel kill
   two of them. Parallel runs stay limited by memory, at most four whole-line runs.
+- **Idle reference right after a hit.** The macro bench took its idle period straight after the
+  last hit's CAL2, whose period still holds the mode change, the line reset's release and the
+  recharge of VDDV (861 fJ at tt against 227 fJ two periods later). The bench now ends in two
+  idle periods and takes the second, and the energy account does the same.
+- **Wake-up phase moved again.** The line of twelve slices has less to charge, so READY came
+  28.8 ns after PD at slow instead of 31.6, 24 ns after a CLK rise, and the clean-clone sign-off's
+  wakeup bench refused the run. CLK now starts 2.7 ns earlier, which puts READY 1.9 ns after a
+  CLK rise, and the wake-up is 89.6 ns at slow (`signoff sim`).
