@@ -31,7 +31,7 @@ layout-plot: build/gds/toa_slice.gds layout/plot_slice.py
 
 # BENCHES AND TESTS
 macro: all
-	@echo "macro: the whole circuit on transistors at tt (ngspice, one thread, about 8 CPU minutes and 4.5 GB)."
+	@echo "macro: the whole circuit on transistors at tt (ngspice, one thread, about 11 CPU minutes and 4.5 GB)."
 	@echo "macro: it prints the codes of each hit and the power, then its rows; a missed row ends in an error."
 	signoff sim signoff/hipstrobe.toml macro --corner tt
 

@@ -31,7 +31,7 @@ longer, since every tap beyond it is strobed three times a hit, leaks and is sim
 whole-line run. The longest run is CAL2's, launched 3.125 ns before T and strobed 0.781 ns before
 T plus the strobe offset. At ff, 1.98 V, -20 C, where the taps are fastest (40 ps), it passes
 77 taps (cal_pair bench, clean-clone sign-off), so twelve slices (96 taps) leave
-19 taps, 20% over it. The project row line_length holds CAL2 there at 83 taps or fewer. A hit at
+19 taps, 25% over it. The project row line_length holds CAL2 there at 83 taps or fewer. A hit at
 the start of the window passes fewer taps than CAL2 (67 taps at fast for a hit at a lead of 2.0 ns), and a hit before the
 window passes all 96 and is an overflow: run control then keeps the TOA mode and takes no
 calibration.
@@ -213,7 +213,7 @@ On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make macro` | synthesises run control, draws the slice, then runs the whole-macro bench at typical (it says so first: about 8 CPU minutes on one thread and 4.5 GB) and prints the codes of each hit, the power and the bench's rows. While a row that it shows is missed (the power row, today), it ends in an error from make. |
+| `make macro` | synthesises run control, draws the slice, then runs the whole-macro bench at typical (it says so first: about 11 CPU minutes on one thread and 4.5 GB) and prints the codes of each hit, the power and the bench's rows. While a row that it shows is missed (the power row, today), it ends in an error from make. |
 | `make test` | installs pytest if it is missing and runs the tests of the netlister and the measurement code |
 
 `make signoff` runs the whole sign-off (signoff/slice.toml, then signoff/hipstrobe.toml), and
