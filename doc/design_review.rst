@@ -352,7 +352,7 @@ or by a make target whose results are written down.
      - The calibration row's bin came from one transient's tap delays at the early end, not
        from a swept edge.
      - Both ends of the window are bisected, on samplers at the same place of their slices,
-       and the bin is the lead difference over the sampler difference.
+       and the bin is the difference of the two hit leads over the sampler difference.
      - calibration bench (row calibration, every corner; row calibration_bracket)
    * - W7
      - high
