@@ -49,6 +49,7 @@ crossings: all
 
 energy: all
 	signoff sim signoff/hipstrobe.toml energy --corner tt,slow,fast --out build/energy
+	signoff sim signoff/hipstrobe.toml slice_energy --corner tt,slow,fast --out build/slice_energy
 
 calibration-phase: all
 	scripts/calibration_phase.sh

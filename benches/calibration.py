@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tdc_measure as tdc
 
-KINDS = ("early", "late", "cal1", "cal2", "targets", "edge", "settings")
+KINDS = ("early", "late", "cal1", "cal2", "targets", "edge", "margin", "settings")
 BRACKET_LIMIT_PS = 5.0
 
 
@@ -25,9 +25,12 @@ def lean_bits(volts, vdd, name):
 def read_runs(path, kinds=KINDS):
     """Lines of 'vdd VOLTS', then one a run: kind, lead in ps, STROBE's peak, its rise in ps and one output a tap.
 
-    The calibration bench adds 'settings RELTOL MAXSTEP', one line 'targets LATE EARLY PREDICTED_PS'
-    naming the samplers bisected at the two ends of the window, and for each CAL run 'edge KIND CODE
-    PS PS', the half-supply crossings of the taps just before and at its code (-1 where none).
+    The calibration bench adds 'settings RELTOL MAXSTEP', one line 'targets LATE EARLY
+    PREDICTED_EARLY_PS PREDICTED_LATE_PS' naming the samplers bisected at the two ends of the window
+    and the leads at which the search expected them to flip, for each CAL run 'edge KIND CODE PS PS',
+    the half-supply crossings of the taps just before and at its code (-1 where none), and for each
+    opening run 'margin KIND FIRST LOW_PS HIGH_PS', the bounds that its first unpassed sampler and
+    the last passed one put on the sampler margin.
     """
     try:
         with open(path) as handle:
@@ -73,12 +76,13 @@ def numbers(fields, count, name):
 
 
 def read_targets(fields, name):
-    late, early, predicted_ps = numbers(fields, 3, name)
+    late, early, predicted_ps, predicted_late_ps = numbers(fields, 4, name)
     if late != int(late) or early != int(early) or not 0 <= late < early < tdc.TAPS:
         raise tdc.MeasureError(f"{name}: the samplers {fields[1]} and {fields[2]} are not two taps in order")
     if (early - late) % 8:
         raise tdc.MeasureError(f"{name}: samplers {int(late)} and {int(early)} sit at different places of their slices")
-    return {"kind": "targets", "late": int(late), "early": int(early), "predicted_ps": predicted_ps}
+    return {"kind": "targets", "late": int(late), "early": int(early), "predicted_ps": predicted_ps,
+            "predicted_late_ps": predicted_late_ps}
 
 
 def read_edge(fields, name):
@@ -97,7 +101,18 @@ def read_settings(fields, name):
     return {"kind": "settings", "reltol": reltol, "step_ps": step * 1e12}
 
 
-LINE_READERS = {"targets": read_targets, "edge": read_edge, "settings": read_settings}
+def read_margin(fields, name):
+    if len(fields) != 5 or fields[1] not in ("cal1", "cal2", "late", "early"):
+        raise tdc.MeasureError(f"{name} is not the margin bounds of an opening run")
+    first, low_ps, high_ps = numbers(fields[1:], 3, name)
+    if first != int(first) or not 2 <= first < tdc.TAPS:
+        raise tdc.MeasureError(f"{name}: {fields[2]} is not a first unpassed sampler inside the line")
+    if not low_ps < high_ps:
+        raise tdc.MeasureError(f"{name}: the last passed sampler's margin is not above the first unpassed one's")
+    return {"kind": "margin", "run": fields[1], "first": int(first), "low_ps": low_ps, "high_ps": high_ps}
+
+
+LINE_READERS = {"targets": read_targets, "edge": read_edge, "margin": read_margin, "settings": read_settings}
 
 
 def only(runs, kind):
@@ -219,6 +234,7 @@ def figures(runs):
         "offset_error_ps": (cal1["taps"] + 0.5) * bin_ps - tdc.CAL1_STROBE_LEAD_PS - offset_ps,
         "bubbles": max(run["bubbles"] for run in coded),
         "undecided_bits": sum(run["undecided"] for run in coded),
+        "swept_runs": len(swept),
     }
 
 

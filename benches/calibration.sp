@@ -32,6 +32,11 @@ option reltol=$&tolerance
 set longest = $&longest
 
 save v(vddv) v(strobe)
+let j = 0
+while j lt 12
+  save v(xline.xs{$&j}.clk)
+  let j = j + 1
+end
 let k = 0
 while k lt 96
   save v(q$&k)
@@ -53,19 +58,33 @@ echo settings $&tolerance $&longest >> calibration.txt
 
 * RUNS
 * Phases: 0 CAL1, 1 CAL2, 2 late opening at a hit lead of 0.10 ns, 3 early opening at 1.95 ns,
-* 4 halvings at the late end, 5 search at the early end, 6 done.
+* 4 search at the late end, 5 search at the early end, 6 done.
 * The late end is bisected on the first sampler that the late opening leaves unpassed. The early
 * end is bisected on the last sampler at the same place of its slice (k the same modulo 8) that
-* the early opening passes, so that both ends share one sampler margin. Its step is first
-* predicted from the early opening's tap crossings and strobe against the late end, and two runs
-* a bracket apart around the prediction usually close it. Both ends stop at a bracket that holds
-* the row's error from the brackets under 0.05 code.
+* the early opening passes, so that both ends share one sampler margin. Each end's step is first
+* predicted, and two runs a bracket apart around the prediction close it when the prediction
+* holds; where it misses, the search steps away from it by one bracket, then two, four and so on.
+* The late end is predicted from the sampler margin, the time from the crossing of a sampler's
+* two taps to its slice's strobe at which it flips: in every opening run the first unpassed
+* sampler bounds the margin of its parity from below and the last passed one that of its parity
+* from above, and the target's parity takes the middle of its tightest bounds. The early end is predicted from the early opening's tap crossings
+* and strobe against the late end. Both ends stop at a bracket that holds the row's error from
+* the brackets under 0.05 code. The predictions only choose where to look: both ends are
+* decided by runs on either side of them.
 * Search state is kept in variables, because vectors made after a transient die with its plot.
 set phase = 0
 set lead = 0
 set late_runs = 0
 set early_runs = 0
 set cal_estimate = 0
+set margin_low_0 = -1
+set margin_low_1 = -1
+set margin_high_0 = 1
+set margin_high_1 = 1
+set late_margin = 0
+set late_own_high = 0
+set late_found = 0
+set late_searched = 0
 while $phase lt 6
   set move_pulse = 1
   if $phase eq 0
@@ -90,7 +109,37 @@ while $phase lt 6
   end
   if $phase eq 4
     set kind = late
-    let next = ($late_low + $late_high) / 2
+    * The opening's lead is the first low end. Until a run passes the target the search steps up
+    * from the highest lead that did not, and until a search run has not passed it, down from
+    * the lowest that did; neither step leaves the middle of the bracket known so far.
+    let next = $predicted_late - $limit / 2
+    let floor_lead = $late_low + $limit / 2
+    if next lt floor_lead
+      let next = floor_lead
+    end
+    if $late_runs gt 0
+      let next = ($late_low + $late_high) / 2
+      if $late_found eq 0
+        let next = $late_low + $late_step
+        let step = 2 * $late_step
+        set late_step = $&step
+        let middle = ($late_low + $late_high) / 2
+        if next gt middle
+          let next = middle
+        end
+      end
+      if $late_found eq 1
+        if $late_searched eq 0
+          let next = $late_high - $late_step
+          let step = 2 * $late_step
+          set late_step = $&step
+          let middle = ($late_low + $late_high) / 2
+          if next lt middle
+            let next = middle
+          end
+        end
+      end
+    end
     set lead = $&next
   end
   if $phase eq 5
@@ -182,6 +231,76 @@ while $phase lt 6
     echo edge $kind $&ones $&edge_ps >> calibration.txt
   end
 
+  * SAMPLER MARGIN BOUNDS OF THE OPENINGS
+  * Sampler k compares taps k - 1 and k. The last passed sampler's margin (its slice's strobe less
+  * the crossing of its taps) bounds the margin from above, the first unpassed one's from below.
+  if $phase lt 4
+    if first ge 2
+      let bound = vector(2) * 0
+      let valid = 1
+      let n = 0
+      while n lt 2
+        let k = first - 1 + n
+        let a = k - 1
+        let j = floor(a / 8)
+        let i = a - 8 * j
+        set tap_a = xline.xs{$&j}.t$&i
+        if i eq 7
+          set tap_a = xline.t$&a
+        end
+        let j = floor(k / 8)
+        let i = k - 8 * j
+        set tap_b = xline.xs{$&j}.t$&i
+        if i eq 7
+          set tap_b = xline.t$&k
+        end
+        let crossing = -1
+        let clock = -1
+        meas tran crossing when v($tap_a)=v($tap_b) cross=1
+        meas tran clock when v(xline.xs{$&j}.clk)=$half rise=1
+        if crossing gt 0
+          if clock gt 0
+            let bound[n] = clock - crossing
+          else
+            let valid = 0
+          end
+        else
+          let valid = 0
+        end
+        let n = n + 1
+      end
+      if valid gt 0
+        let high = bound[0]
+        let low = bound[1]
+        if $phase eq 2
+          set late_margin = $&low
+          set late_own_high = $&high
+        end
+        * Even and odd samplers see the crossing of their taps with opposite slopes, and their
+        * margins differ by the parity skew, so each parity keeps its own bounds.
+        let odd = first - 2 * floor(first / 2)
+        if odd eq 0
+          if low gt $margin_low_0
+            set margin_low_0 = $&low
+          end
+          if high lt $margin_high_1
+            set margin_high_1 = $&high
+          end
+        else
+          if low gt $margin_low_1
+            set margin_low_1 = $&low
+          end
+          if high lt $margin_high_0
+            set margin_high_0 = $&high
+          end
+        end
+        let low_ps = low * 1e12
+        let high_ps = high * 1e12
+        echo margin $kind $&first $&low_ps $&high_ps >> calibration.txt
+      end
+    end
+  end
+
   if $phase eq 0
     set cal1_code = $&ones
   end
@@ -229,15 +348,43 @@ while $phase lt 6
     set limit = $&limit
     set early_step = $&limit
     set early_found = 0
+    set late_step = $&limit
+    * LATE PREDICTION: the target flips once the lead has made up its margin to the middle of the
+    * bounds of its parity. Where no opening bounds it from above at its parity, its own run's
+    * last passed sampler does, and where the bounds do not meet, its own run's middle stands.
+    let odd = $late_target - 2 * floor($late_target / 2)
+    let margin_low = $margin_low_0
+    let margin_high = $margin_high_0
+    if odd eq 1
+      let margin_low = $margin_low_1
+      let margin_high = $margin_high_1
+    end
+    if margin_high gt 0.5
+      let margin_high = $late_own_high
+    end
+    let middle = (margin_low + margin_high) / 2
+    if margin_low ge margin_high
+      let middle = ($late_margin + $late_own_high) / 2
+    end
+    let predicted_late = $late_low + middle - $late_margin
+    if predicted_late lt $late_low
+      let predicted_late = $late_low
+    end
+    if predicted_late gt $late_high
+      let predicted_late = $late_high
+    end
+    set predicted_late = $&predicted_late
   end
   if $phase eq 4
     let bit = codes[$late_target]
     if bit gt $half
       set late_high = $lead
       set late_high_strobe = $strobe_at
+      set late_found = 1
     else
       set late_low = $lead
       set late_low_strobe = $strobe_at
+      set late_searched = 1
     end
     let late_runs = $late_runs + 1
     set late_runs = $&late_runs
@@ -264,8 +411,10 @@ while $phase lt 6
   end
   if $phase eq 4
     let width = $late_high - $late_low
-    if width le 1.001 * $limit
-      set phase = 5
+    if $late_found eq 1
+      if width le 1.001 * $limit
+        set phase = 5
+      end
     end
     if $late_runs ge 9
       set phase = 5
@@ -277,7 +426,8 @@ while $phase lt 6
       let predicted = late_lead + $tap_span - ($early_strobe - late_strobe)
       set predicted = $&predicted
       let predicted_ps = predicted * 1e12
-      echo targets $late_target $early_target $&predicted_ps >> calibration.txt
+      let predicted_late_ps = $predicted_late * 1e12
+      echo targets $late_target $early_target $&predicted_ps $&predicted_late_ps >> calibration.txt
     end
   end
   if $phase lt 4

@@ -71,25 +71,40 @@ def cal_lines(kind, code):
     return [line(kind, 0.0, volts), f"edge {kind} {code} {edge - 50.0!r} {edge!r}"]
 
 
-def bench_lines(model, cal1, cal2, prediction_error_ps=0.0):
+def margin_line(kind, first):
+    return f"margin {kind} {first} -20.0 30.0"
+
+
+def bench_lines(model, cal1, cal2, prediction_error_ps=0.0, late_prediction_error_ps=0.0):
     """The records of the calibration deck, searched as it searches."""
     estimate = 1562.5 / (cal2 - cal1)
     lines = [f"vdd {VDD}", "settings 0.0001 5e-11"] + cal_lines("cal1", cal1) + cal_lines("cal2", cal2)
     lines.append(model.line("late", 100.0))
     late = first_unpassed(model.volts(100.0))
+    lines.append(margin_line("late", late))
     lines.append(model.line("early", 1950.0))
     early = late + 8 * ((first_unpassed(model.volts(1950.0)) - 1 - late) // 8)
+    lines.append(margin_line("early", first_unpassed(model.volts(1950.0))))
     limit = 0.05 * (early - late) * estimate ** 2 / 1562.5
 
     low, high = 100.0, 100.0 + 1.6 * estimate
-    for _ in range(9):
-        lead = (low + high) / 2
+    predicted_late = min(max(model.step(late) + late_prediction_error_ps, low), high)
+    found, searched, step = False, False, limit
+    for runs in range(9):
+        if runs == 0:
+            lead = max(predicted_late - limit / 2, low + limit / 2)
+        elif not found:
+            lead, step = min(low + step, (low + high) / 2), 2 * step
+        elif not searched:
+            lead, step = max(high - step, (low + high) / 2), 2 * step
+        else:
+            lead = (low + high) / 2
         lines.append(model.line("late", lead))
         if model.volts(lead)[late]:
-            high = lead
+            high, found = lead, True
         else:
-            low = lead
-        if high - low <= 1.001 * limit:
+            low, searched = lead, True
+        if found and high - low <= 1.001 * limit:
             break
 
     predicted = model.step(early) + prediction_error_ps
@@ -110,7 +125,7 @@ def bench_lines(model, cal1, cal2, prediction_error_ps=0.0):
             low = lead
         if low is not None and high - low <= 1.001 * limit:
             break
-    lines.append(f"targets {late} {early} {predicted!r}")
+    lines.append(f"targets {late} {early} {predicted!r} {predicted_late!r}")
     return lines, late, early
 
 
@@ -190,6 +205,25 @@ def test_missed_prediction_is_still_bracketed(tmp_path):
         lines, late, early = bench_lines(model, 36, 65, prediction_error_ps=error_ps)
         result = figures_of(write(tmp_path, lines))
         assert result["bin_ps"] == pytest.approx(53.0, abs=0.1)
+    for error_ps in (-60.0, -8.0, 9.0, 40.0):
+        model = uniform(53.0, 600.0)
+        lines, late, early = bench_lines(model, 36, 65, late_prediction_error_ps=error_ps)
+        result = figures_of(write(tmp_path, lines))
+        assert result["bin_ps"] == pytest.approx(53.0, abs=0.1)
+        assert result["bracket_error_codes"] < 0.06
+
+
+def search_runs(lines, kind):
+    return sum(1 for text in lines if text.startswith(kind + " ")) - 1
+
+
+def test_a_held_prediction_closes_each_end_in_two_runs(tmp_path):
+    lines = bench_lines(uniform(53.0, 600.0), 36, 65)[0]
+    assert (search_runs(lines, "late"), search_runs(lines, "early")) == (2, 2)
+    assert figures_of(write(tmp_path, lines))["swept_runs"] == 6
+    # a miss of about three brackets costs runs, not the answer
+    missed = bench_lines(uniform(53.0, 600.0), 36, 65, late_prediction_error_ps=9.0)[0]
+    assert 3 <= search_runs(missed, "late") <= 5
 
 
 def test_boundary_ignores_the_order_of_runs():
@@ -231,9 +265,11 @@ def test_swapped_ends_fail(tmp_path):
         figures_of(path)
 
 
-@pytest.mark.parametrize("bad", ["targets 13 45", "targets 13 44 2795.0", "targets 45 13 2795.0",
-                                 "targets 13.5 45 2795.0", "targets 13 x 2795.0", "targets 13 96 2795.0",
-                                 "targets 14 46 2795.0", "targets 5 45 2795.0"])
+@pytest.mark.parametrize("bad", ["targets 13 45", "targets 13 45 2795.0", "targets 13 44 2795.0 120.0",
+                                 "targets 45 13 2795.0 120.0", "targets 13.5 45 2795.0 120.0",
+                                 "targets 13 x 2795.0 120.0", "targets 13 96 2795.0 120.0",
+                                 "targets 14 46 2795.0 120.0", "targets 5 45 2795.0 120.0",
+                                 "targets 13 45 2795.0 x"])
 def test_targets_that_do_not_fit_fail(tmp_path, bad):
     lines, late, early = bench_lines(uniform(53.0, 600.0), 36, 65)
     assert (late, early) == (13, 45)
@@ -286,7 +322,9 @@ def test_strobe_spacing_and_spread(tmp_path):
 @pytest.mark.parametrize("bad", ["early 1950 1.8 6600 0.0", "early 1950 1.8 6600 " + "x " * tdc.TAPS,
                                  "toa 1950 1.8 6600 " + "0.0 " * tdc.TAPS, "early 1950 1.8 6600 " + "0.9 " * tdc.TAPS,
                                  "early 1950 1.8 " + "0.0 " * tdc.TAPS, "settings 0.0001", "settings 0.5 5e-11",
-                                 "edge cal3 36 5085.0 5135.0", "edge cal1 36.5 5085.0 5135.0", "edge cal1 36 5085.0"])
+                                 "edge cal3 36 5085.0 5135.0", "edge cal1 36.5 5085.0 5135.0", "edge cal1 36 5085.0",
+                                 "margin toa 36 -20.0 30.0", "margin late 36.5 -20.0 30.0", "margin late 1 -20.0 30.0",
+                                 "margin late 36 30.0 -20.0", "margin late 36 -20.0"])
 def test_garbled_lines_fail(tmp_path, bad):
     path = records(tmp_path, 50.0, 400.0, 20, 51, extra=[bad])
     with pytest.raises(tdc.MeasureError):

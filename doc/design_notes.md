@@ -433,3 +433,21 @@ Figures name the bench and corner that showed them.
   28.8 ns after PD at slow instead of 31.6, 24 ns after a CLK rise, and the clean-clone sign-off's
   wakeup bench refused the run. CLK now starts 2.7 ns earlier, which puts READY 1.9 ns after a
   CLK rise, and the wake-up is 89.6 ns at slow (`signoff sim`).
+- **Calibration bench's late end bisected from a whole bin.** The late end of the window was
+  halved from a bracket of 1.6 bins, five or six whole-line runs a corner of about 1.3 CPU
+  minutes each. Every opening run (CAL1, CAL2 and the late and early openings) now also bounds
+  the sampler margin, the time from the crossing of a sampler's two taps to its slice's strobe
+  at which it flips: the first unpassed sampler from below, the last passed one from above,
+  each for its own parity. The late search starts at the middle of the target parity's bounds
+  and steps out by one, two and four brackets where it misses, as the early search does. The
+  prediction missed by under 1 ps at tt, about 10 ps at slow and about 4 ps at fast, and the
+  bench took 8, 10 and 10 whole-line runs against 11, 12 and 11, with the same CAL codes and
+  rows of 0.060, 0.137 and 0.036 codes (brackets 0.050, 0.051, 0.050; `signoff sim`
+  calibration at each corner, three at once, 681, 703 and 932 CPU seconds by GNU time). Bounds
+  taken across both parities had put the slow prediction 17 ps off, since the late target there
+  is the seventh sampler of its slice.
+- **Slice bench's energy transient in the sign-off.** The slice bench's second transient, a
+  strobe with no edge for the strobe's energy, fed no row and took about 40% of the bench in
+  both configurations (tt at three temperatures: 65 CPU seconds without it against 105 with
+  it, the same bins and reset times). It moved, with the edge's energy, to
+  benches/slice_energy.sp, which `make energy` runs.
