@@ -358,7 +358,8 @@ or by a make target whose results are written down.
      - high
      - The CAL codes moved with the time step, and the row at tt was decided by it.
      - The calibration bench runs at reltol = 1e-4 with steps of at most 50 ps. Halving both
-       moves no CAL code at tt and moves 1562.5 ps over the bin by 0.012 code.
+       moves no CAL code at tt, slow or fast, and moves 1562.5 ps over the bin by at most
+       0.028 code (the bench with its late end searched from a prediction, commit 598a4a3).
      - make calibration-convergence (doc/calibration_convergence.md)
    * - W8
      - medium

@@ -42,11 +42,10 @@ Every figure below is from ngspice. "extracted" means that the figure's bench he
 slice's extraction (capacitance only), "schematic" that every block in it was simulated from its
 schematic with junction areas and estimated wire loads. The figures are from the whole `signoff
 run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit
-"Wake-up bench: CLK moved so that READY lands at the worst phase again on the lighter line; sign-off
-jobs at 5 GB a run; crossings of the new slice". Its verdicts were SIGNOFF OPEN (hipstrobe) and
-SIGNOFF PASS (slice), 101 tests passed, exit 0. A clean-clone run on the commit before it gave
-the same figures but refused the wake-up bench's run, whose READY had left the worst phase
-(design notes). The model, the encoder and the logic are not built yet.
+"Calibration bench: the late end predicted from the openings' sampler margin bounds and searched
+like the early end; the slice's energy transients out of the sign-off into their own deck". Its
+verdicts were SIGNOFF OPEN (hipstrobe) and SIGNOFF PASS (slice), 109 tests passed, exit 0. The
+model, the encoder and the logic are not built yet.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -54,8 +53,8 @@ the same figures but refused the wake-up bench's run, whose READY had left the w
 | bin_floor (project row) | at least 19 ps | 53.5 ps | 76.9 ps | 40.3 ps | extracted |
 | line_reset: LRST to the slice at rest, -20 / 27 / 85 C (project row) | at most 1000 ps | 466 / 471 / 478 ps | 696 / 689 / 686 ps | 349 / 354 / 362 ps | extracted |
 | sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.090 | 0.114 | 0.077 | schematic |
-| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.053 | 0.136 | 0.036 | extracted |
-| calibration_bracket: the brackets' share of it (project row) | at most 0.06 code | 0.047 | 0.040 | 0.049 | extracted |
+| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.060 | 0.137 | 0.036 | extracted |
+| calibration_bracket: the brackets' share of it (project row) | at most 0.06 code | 0.050 | 0.051 | 0.050 | extracted |
 | calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 39 codes | extracted |
 | line_length: CAL2 at ff, 1.98 V, -20 C (project row) | at most 83 taps | | | 77 taps | extracted |
 | function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.56 | 0.16 | 1.32 | extracted |
@@ -78,8 +77,10 @@ the same figures but refused the wake-up bench's run, whose READY had left the w
 The calibration bench bisects the hit lead at both ends of the window on two samplers at
 the same place of their slices (22 and 54 at tt, 23 and 39 at slow) at reltol = 1e-4 and steps
 of at most 50 ps, and the convergence run (doc/calibration_convergence.md) shows its codes
-unmoved with both halved. CAL2 - CAL1 read 29, 19 and 38 codes against 28.95, 19.14 and 37.96 for
-the swept bins of 53.98, 81.65 and 41.16 ps.
+unmoved with both halved. CAL2 - CAL1 read 29, 19 and 38 codes against 28.94, 19.14 and 37.96 for
+the swept bins of 53.99, 81.65 and 41.16 ps. Each end's search starts where it is predicted to
+flip (the late end from the opening runs' bounds on the sampler margin, the early end from the
+late end), and runs on either side of it decide it: 6, 8 and 8 swept runs at tt, slow and fast.
 
 Other figures of the same runs:
 
@@ -87,7 +88,7 @@ Other figures of the same runs:
 |---|---|---|---|
 | macro bench: idle power / energy of a hit and its two calibrations | 10.5 uW / 133 pJ | 6.5 uW / 104 pJ | 72.8 uW / 171 pJ |
 | macro bench: codes of the hit at a lead of 2.0 ns / CAL1 / CAL2 | 57 / 35 / 64 | 46 / 31 / 50 | 67 / 38 / 76 |
-| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1562.6 ps / 12.7 ps | 1562.5 ps / 20.2 ps | 1562.6 ps / 1.7 ps |
+| calibration bench: strobe spacing of CAL1 and CAL2 / spread of the TOA strobe over the swept leads | 1562.6 ps / 12.7 ps | 1562.5 ps / 18.2 ps | 1562.6 ps / 1.6 ps |
 | shaper bench: strobe offset (helper runs of the design, `signoff sim`) | 625 ps | 977 ps | 465 ps |
 | enable_latch bench: latch time constant / d2 | | 144.5 ps / 394 ps | |
 | drawn slice: size / transistors of a sampler | 35.9 x 72.0 um, 38 transistors a sampler | | |
@@ -122,12 +123,15 @@ reached was drawn and dropped because its enable came too late (design notes).
 
 These are budgets of the architecture, not rows of the specification.
 
-- The sign-off costs 125 CPU minutes against 90 (GNU time of the clean-clone `.ci/run`
-  below). The calibration bench takes 47 of them, since it now bisects both ends of the
-  window at reltol = 1e-4, 10 to 15 whole-line transients a corner at 1.5 to 2 CPU minutes
-  each; converged codes come first (doc/calibration_convergence.md). The macro bench takes
-  34, and the slice bench, now with its energy transients, 11 in both
-  configurations. The excess stands in signoff/pending (signoff_cpu).
+- The sign-off costs 102 CPU minutes against 90 (GNU time of the clean-clone `.ci/run`
+  below). The calibration bench takes 37 of them, since it bisects both ends of the window at
+  reltol = 1e-4, which the convergence run shows it needs (doc/calibration_convergence.md), in
+  8 to 10 whole-line transients a corner of 1.2 to 1.5 CPU minutes each; converged codes come
+  first. At the sign-off's own settings (reltol = 1e-3, steps of up to 180 ps) it took 406 CPU
+  seconds at tt against 681 and moved the row from 0.060 to 0.203 code (`signoff sim`
+  calibration at tt, time_scale=10), so, if slow and fast scale as tt does, its converged
+  settings cost about 15 CPU minutes over the three corners, more than the excess of 12. The macro bench takes 30. The excess stands in
+  signoff/pending (signoff_cpu).
 - The hit's energy (133 pJ at tt) is over the plan's 90 pJ, and the power row misses (above).
 - VDDV droops 79 mV at a strobe at slow against 50 mV (wakeup bench, `signoff sim` at slow).
 - READY comes 29.0 ns after PD at slow in the whole circuit against 20 ns, because the header's
@@ -142,34 +146,37 @@ These are budgets of the architecture, not rows of the specification.
 Every bench is a plain ngspice deck under benches/. The whole-circuit and calibration benches
 write their records, and a Python script of benches/ turns them into figures. signoff's logs
 give wall times only. The time a run below is the span of its run folder in the clean-clone
-sign-off (from its deck to its last log), with three runs at a time; ngspice runs on one
+sign-off (from its deck to its last log), with four runs at a time; ngspice runs on one
 thread, so it is close to the run's CPU time, a little over it where runs shared the machine.
 Peak memory is GNU time's around `signoff sim` of one run (slice: around `signoff run signoff/slice.toml`); the sign-off's own peak was 4.5 GB a run.
 
 | bench | what it runs | runs in CI | time a run (all runs) | peak memory |
 |---|---|---|---|---|
-| slice | three drawn slices: one edge, mean tap delay, line reset, and the strobe's energy with and without an edge | 9, and 9 in signoff/slice.toml | 0.7 min (6.0 min; 5.4 in slice.toml) | 1.1 GB |
-| parity | the same slices, bisected strobe on one sampler of each parity | 3 | 1.5 min (4.4 min) | not measured on this design |
-| sampler_offset | one sampler between two taps, bisected strobe | 60 | 0.14 min (8.5 min) | not measured on this design |
-| shaper | edge shaper with the twelve slices' loads, 13 periods with the mode pins early and late | 3 | 0.8 min (2.5 min) | not measured on this design |
-| header | power header with a lumped macro load | 3, and 3 for the planted fault | 0.5 min (1.4 min) | not measured on this design |
-| run_control | run control's kit cells, 25 periods with overflow hits and THERM_LAST up to 8 ns late | 3 | 1.4 min (4.1 min) | not measured |
-| enable_latch | shaper with its strobe load, hit bisected to the enable latch's balance point | 1 | 2.4 min | not measured on this design |
-| calibration | shaper and line: CAL1, CAL2, late and early openings, both ends bisected, reltol 1e-4 | 3 | 15.6 min (46.9 min) | 4.3 GB |
-| cal_pair | shaper and line, one CAL1, CAL2 pair from rest, at ff, 1.98 V, -20 C | 1 | 2.1 min | not measured on this design |
-| macro | whole circuit from power-down, 14 periods: hits at leads of 2.0, 1.0 and 0.05 ns, an overflow hit, stray pulses, two idle periods | 3 | 11.2 min (33.6 min) | 4.5 GB |
-| wakeup | whole circuit, PD released at the worst phase | 1 | 4.3 min | 4.5 GB |
-| powerdown | whole circuit in power-down | 1 | 1.1 min | not measured on this design |
+| slice | three drawn slices: one edge, mean tap delay and line reset | 9, and 9 in signoff/slice.toml | 0.3 min (2.9 min; 3.5 CPU min in slice.toml) | 1.1 GB |
+| parity | the same slices, bisected strobe on one sampler of each parity | 3 | 1.2 min (3.5 min) | not measured on this design |
+| sampler_offset | one sampler between two taps, bisected strobe | 60 | 0.14 min (8.1 min) | not measured on this design |
+| shaper | edge shaper with the twelve slices' loads, 13 periods with the mode pins early and late | 3 | 0.7 min (2.1 min) | not measured on this design |
+| header | power header with a lumped macro load | 3, and 3 for the planted fault | 0.4 min (1.3 min) | not measured on this design |
+| run_control | run control's kit cells, 25 periods with overflow hits and THERM_LAST up to 8 ns late | 3 | 1.3 min (3.8 min) | not measured |
+| enable_latch | shaper with its strobe load, hit bisected to the enable latch's balance point | 1 | 2.3 min | not measured on this design |
+| calibration | shaper and line: CAL1, CAL2, late and early openings, both ends searched from a prediction, reltol 1e-4 | 3 | 12.2 min (36.6 min) | 4.3 GB |
+| cal_pair | shaper and line, one CAL1, CAL2 pair from rest, at ff, 1.98 V, -20 C | 1 | 2.0 min | not measured on this design |
+| macro | whole circuit from power-down, 14 periods: hits at leads of 2.0, 1.0 and 0.05 ns, an overflow hit, stray pulses, two idle periods | 3 | 10.0 min (29.9 min) | 4.5 GB |
+| wakeup | whole circuit, PD released at the worst phase | 1 | 3.8 min | 4.5 GB |
+| powerdown | whole circuit in power-down | 1 | 1.0 min | not measured on this design |
 | energy | the macro's blocks with an ammeter each, one hit, two idle periods (`make energy`) | outside CI | 4.2 CPU min at tt | 4.5 GB |
+| slice_energy | the slice bench's slices: the energy of a strobe with and without an edge, and of the edge (`make energy`) | outside CI | 0.8 CPU min at tt (GNU time around `signoff sim`) | 1.1 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift (`make calibration-phase`) | outside CI | not run on this line | |
 
-In that clean-clone `.ci/run`, `signoff run signoff/hipstrobe.toml` took 119 CPU minutes and 41
-minutes of wall time with three runs at a time, peak 4.5 GB a run, `signoff run
-signoff/slice.toml` 5.8 CPU minutes and 1.9 minutes, and the whole `.ci/run` 125 CPU minutes and
-43 minutes of wall time (GNU time). The run before it, on commit "Pending, design review (fourth
-round), design notes and crossings for the lean line", took 144 CPU minutes and 51 minutes, with
-other runs on the machine. On a machine of two cores the sign-off would take about an hour of
-wall time, inside CI's two hours.
+In that clean-clone `.ci/run`, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
+minutes of wall time with four runs at a time, peak 4.5 GB a run, `signoff run
+signoff/slice.toml` 3.5 CPU minutes and 1.0 minute, and the whole `.ci/run` 102 CPU minutes and
+27 minutes of wall time (GNU time). The clean-clone run before it, on commit "Wake-up bench: CLK
+moved so that READY lands at the worst phase again on the lighter line; sign-off jobs at 5 GB a
+run; crossings of the new slice", took 125 CPU minutes and 43 minutes with three runs at a time;
+the calibration bench's search and the slice bench's energy transients made the difference
+(design notes). On a machine of two cores the sign-off would take about 55 minutes of wall
+time, inside CI's two hours.
 
 ## Blocks
 
@@ -182,7 +189,7 @@ wall time, inside CI's two hours.
 | edge shaper | cells/edge_shaper.spice | nfet_01v8, pfet_01v8 | input gates, launch flop with its arm, second-rise flop behind two inverters, strobe selector with a CLK leg built like the CALCLK leg, d1, enable latch with threshold filters, d2, self-holding strobe gate, spine driver, STROBED flag, line reset held until MODE_SET, and LRST, the line reset of periods that were strobed, once the strobe has fallen, onto the slices' reset spine |
 | power header | cells/power_header.spice | nfet_01v8, pfet_01v8 | stage 1 as a current mirror from a long-NMOS reference with a start kick, a detector near VDD that enables stages 2 and 3 and gives READY, 30 pF of MOS decoupling, PD driver and CLAMP |
 | run control | rtl/run_control.sv | sky130_fd_sc_hd | reset synchroniser, mode sequencer whose next mode is taken only by the clock gate's latch at the CLK fall, MODE_SET from the held mode, clock gate for the mode flops and the encoder; simulated as the kit cells' transistors |
-| macro | cells/hipstrobe.spice | the above | header, shaper, line and run control on VDDV |
+| macro | whole circuit from power-down, 14 periods: hits at leads of 2.0, 1.0 and 0.05 ns, an overflow hit, stray pulses, two idle periods | 3 | 10.0 min (29.9 min) | 4.5 GB |
 
 The macro's ports in this cut are PULSE, CLK, CALCLK, PD, RST_N, VDD and VSS. The codes are read
 from the samplers' latches (THERM) at each CLK fall, as the encoder will read them.

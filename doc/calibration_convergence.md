@@ -9,29 +9,29 @@ settings are converged at a corner when both CAL codes are the same and 1562.5 p
 swept bin moves by less than 0.05 code. Both runs of a corner must have simulated the
 same netlist of the cells, which the table below checks.
 
-Cells: commit eab9abc, with no uncommitted changes.
+Cells: commit 598a4a3, with no uncommitted changes.
 
 ## Codes and bins
 
 | corner | reltol, maximum step | CAL1 | CAL2 | CAL2 - CAL1 | bin (ps) | row (codes) | late end: sampler at lead (ps) | early end | bracket error (codes) | CAL1 / CAL2 edge after strobe (ps) | swept runs | CPU min / peak GB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0001, 50 ps | 35 | 64 | 29 | 53.98 | 0.053 | 22 at 109.4 | 54 at 1836.7 | 0.047 | 592.5 / 582.0 | 9 | not recorded |
-| tt | 5e-05, 25 ps | 35 | 64 | 29 | 53.95 | 0.039 | 22 at 106.7 | 54 at 1833.2 | 0.048 | 591.6 / 579.9 | 9 | 22.9 / 4.1 |
-| slow | 0.0001, 50 ps | 31 | 50 | 19 | 81.65 | 0.136 | 23 at 131.9 | 39 at 1438.3 | 0.040 | 925.1 / 883.0 | 10 | not recorded |
-| slow | 5e-05, 25 ps | 31 | 50 | 19 | 81.63 | 0.142 | 23 at 131.9 | 39 at 1437.9 | 0.040 | 925.0 / 883.5 | 10 | 19.2 / 4.1 |
-| fast | 0.0001, 50 ps | 38 | 76 | 38 | 41.16 | 0.036 | 22 at 125.7 | 62 at 1772.0 | 0.049 | 414.3 / 413.4 | 9 | not recorded |
-| fast | 5e-05, 25 ps | 38 | 76 | 38 | 41.13 | 0.008 | 22 at 125.7 | 62 at 1770.8 | 0.049 | 413.2 / 410.9 | 9 | 24.6 / 4.1 |
+| tt | 0.0001, 50 ps | 35 | 64 | 29 | 53.99 | 0.060 | 22 at 107.1 | 54 at 1834.8 | 0.050 | 592.5 / 582.0 | 6 | not recorded |
+| tt | 5e-05, 25 ps | 35 | 64 | 29 | 53.94 | 0.035 | 22 at 107.9 | 54 at 1834.1 | 0.050 | 591.6 / 579.9 | 6 | 15.4 / 4.1 |
+| slow | 0.0001, 50 ps | 31 | 50 | 19 | 81.65 | 0.137 | 23 at 131.3 | 39 at 1437.7 | 0.051 | 925.1 / 883.0 | 8 | not recorded |
+| slow | 5e-05, 25 ps | 31 | 50 | 19 | 81.63 | 0.142 | 23 at 131.5 | 39 at 1437.5 | 0.051 | 925.0 / 883.5 | 8 | 15.4 / 4.1 |
+| fast | 0.0001, 50 ps | 38 | 76 | 38 | 41.16 | 0.036 | 22 at 126.3 | 62 at 1772.6 | 0.050 | 414.3 / 413.4 | 8 | not recorded |
+| fast | 5e-05, 25 ps | 38 | 76 | 38 | 41.13 | 0.008 | 22 at 125.4 | 62 at 1770.5 | 0.050 | 413.2 / 410.9 | 8 | 21.2 / 4.1 |
 
 ## Movement from the sign-off's settings to half of them
 
 | corner | CAL codes | 1562.5 ps / bin (codes) | late end (ps) | early end (ps) | CAL1 / CAL2 edge (codes) | converged |
 |---|---|---|---|---|---|---|
-| tt | same | +0.015 | -2.7 | -3.6 | -0.018/-0.039 | yes |
-| slow | same | +0.006 | +0.0 | -0.4 | -0.001/+0.006 | yes |
-| fast | same | +0.029 | +0.0 | -1.2 | -0.027/-0.060 | yes |
+| tt | same | +0.025 | +0.8 | -0.7 | -0.018/-0.039 | yes |
+| slow | same | +0.005 | +0.2 | -0.1 | -0.001/+0.006 | yes |
+| fast | same | +0.028 | -0.9 | -2.1 | -0.027/-0.060 | yes |
 
 ## Runs taken from the sign-off
 
-- tt, time_scale 1: the sign-off's own run in the clean-clone sign-off on commit eab9abc (build/signoff/hipstrobe)
-- slow, time_scale 1: the sign-off's own run in the clean-clone sign-off on commit eab9abc (build/signoff/hipstrobe)
-- fast, time_scale 1: the sign-off's own run in the clean-clone sign-off on commit eab9abc (build/signoff/hipstrobe)
+- tt, time_scale 1: the sign-off's own run in the clean-clone sign-off on commit 598a4a3 (build/signoff/hipstrobe)
+- slow, time_scale 1: the sign-off's own run in the clean-clone sign-off on commit 598a4a3 (build/signoff/hipstrobe)
+- fast, time_scale 1: the sign-off's own run in the clean-clone sign-off on commit 598a4a3 (build/signoff/hipstrobe)

@@ -26,6 +26,9 @@ directly, outside CI, with `make calibration-phase`.
 | drawn slice with the line reset clamp, extracted | tt | 53.77 ps | 35.758 | 64.847 | +0.032 code | 1562.89 ps | -15.0 ps | `CORNERS="tt slow fast" make calibration-phase` |
 | drawn slice with the line reset clamp, extracted | slow | 80.27 ps | 31.993 | 51.830 | +0.371 code | 1561.59 ps | 4.1 ps | the same |
 | drawn slice with the line reset clamp, extracted | fast | 41.20 ps | 39.251 | 77.137 | -0.036 code | 1563.86 ps | -0.4 ps | the same |
+| line of twelve drawn slices, swept bin from samplers at one place of their slices, extracted | tt | 53.99 ps | 35.356 | 63.980 | -0.317 code | 1562.78 ps | -7.0 ps | `signoff sim` cal_phase at tt against the calibration run of the clean-clone sign-off on commit 598a4a3 |
+| the same | slow | 81.65 ps | 31.900 | 50.651 | -0.386 code | 1560.33 ps | -5.0 ps | the same, at slow |
+| the same | fast | 41.16 ps | 38.535 | 76.117 | -0.382 code | 1563.25 ps | -15.6 ps | the same, at fast |
 
 In the first cut, a third of the strobe phases would have missed the row at tt. With the
 strobe legs matched by construction the error fell below 0.02 code at tt, and the strobes
@@ -49,3 +52,27 @@ That gate moves the end of the line reset, not the strobes' start, which sets th
 
 Not run yet: the sweep at the fast crossings (ff, 1.62 V, 85 C and ff, 1.98 V, -20 C). Each
 corner costs about 30 CPU minutes (30 transients of the whole line).
+
+## The line of twelve slices
+
+The last three rows are the cal_phase bench at tt, slow and fast on the line of twelve drawn
+slices (771, 637 and 773 CPU seconds by GNU time, four whole-line runs at once), each taken
+against the swept bin of the clean-clone sign-off's calibration run at the same corner, whose
+ends are now bisected on two samplers at one place of their slices. The script of `make
+calibration-phase` was not used for them, since it would have run the calibration bench again.
+
+The systematic error is -0.32, -0.39 and -0.38 code, nearly all of it in the line (line error
+-0.322, -0.360 and -0.400 code; strobe spacing +0.005, -0.027 and +0.018 code): the CAL runs
+place 1562.5 ps about 1.1% (tt) to 2.0% (slow) fewer taps apart than the swept edge's bin
+gives. With 1562.5 ps over the swept bin at 28.94, 19.14 and 37.96 codes, CAL2 - CAL1 reads
+28 or 29 at tt (-0.94 or +0.06 code), 18 or 19 at slow (-1.14 or -0.14 code) and 37 or 38 at
+fast (-0.96 or +0.04 code), depending on where the CAL strobes fall against the taps. The
+sign-off's runs read 29, 19 and 38. At slow the quarter of the phases that read 18 would miss
+the row, and near each corner, where the bin's fraction moves with supply and temperature,
+about a third of the conditions would.
+
+The cause is not separated. The TOA strobe of a late hit leaves 12.7 ps later at tt than that of
+an early hit, which stretches the swept bin and, by our estimate, moves e by about +0.2 code,
+the other way; the slices' strobe skew enters the CAL codes and the swept bin alike and cancels
+to first order. The item stays open in signoff/pending (calibration_phase).
+

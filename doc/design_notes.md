@@ -342,7 +342,9 @@ Figures name the bench and corner that showed them.
 - **The CAL codes moved with the time step.** The sign-off's default reltol runs the line about
   1% slow. The calibration bench now sets reltol = 1e-4 inside its deck, so only it pays. With
   reltol and the maximum step both halved no CAL code moves at tt, slow or fast, and 1562.5 ps
-  over the bin moves by 0.015, 0.006 and 0.029 code (doc/calibration_convergence.md). A change of
+  over the bin moves by 0.015, 0.006 and 0.029 code (convergence run on commit eab9abc; on
+  598a4a3, with the late end searched from a prediction, by 0.025, 0.005 and 0.028 code,
+  doc/calibration_convergence.md). A change of
   reltol between `stop` and `resume` inside one transient is not applied by ngspice, so the
   tighter setting holds for whole runs.
 - **Two runs meant to be compared had simulated different cells.** A run at tt read CAL1 = 36
@@ -451,3 +453,10 @@ Figures name the bench and corner that showed them.
   both configurations (tt at three temperatures: 65 CPU seconds without it against 105 with
   it, the same bins and reset times). It moved, with the edge's energy, to
   benches/slice_energy.sp, which `make energy` runs.
+- **The CAL codes' systematic error on the line of twelve slices.** The phase sweep (cal_phase
+  at tt, slow and fast against the clean-clone sign-off's calibration runs, doc/calibration_phase.md)
+  finds the CAL strobes 1562.5 ps about 1.1 to 2.0% fewer taps apart than the swept edge's bin
+  gives, -0.32, -0.39 and -0.38 code, nearly all of it in the line. At slow a quarter of the
+  strobe phases would read CAL2 - CAL1 = 18 against 19.14 and miss the calibration row. The
+  TOA strobe's later start for late hits would move the error the other way, and the slices'
+  strobe skew cancels to first order, so the cause is not found yet. Open (calibration_phase).
