@@ -61,7 +61,7 @@ against the swept bin of the clean-clone sign-off's calibration run at the same 
 ends are now bisected on two samplers at one place of their slices. The script of `make
 calibration-phase` was not used for them, since it would have run the calibration bench again.
 
-The systematic error is -0.32, -0.39 and -0.38 code, nearly all of it in the line (line error
+The systematic error is -0.32, -0.39 and -0.38 code, nearly all of it in the part that benches/cal_phase.py puts to the line (line error
 -0.322, -0.360 and -0.400 code; strobe spacing +0.005, -0.027 and +0.018 code): the CAL runs
 place 1562.5 ps about 1.1% (tt) to 2.0% (slow) fewer taps apart than the swept edge's bin
 gives. With 1562.5 ps over the swept bin at 28.94, 19.14 and 37.96 codes, CAL2 - CAL1 reads
@@ -71,8 +71,19 @@ sign-off's runs read 29, 19 and 38. At slow the quarter of the phases that read 
 the row, and near each corner, where the bin's fraction moves with supply and temperature,
 about a third of the conditions would.
 
-The cause is not separated. The TOA strobe of a late hit leaves 12.7 ps later at tt than that of
-an early hit, which stretches the swept bin and, by our estimate, moves e by about +0.2 code,
-the other way; the slices' strobe skew enters the CAL codes and the swept bin alike and cancels
-to first order. The item stays open in signoff/pending (calibration_phase).
-
+The cause is not separated. What has been measured, outside the sign-off: one CAL1 and one CAL2
+transient at tt with every tap and every slice's strobe recorded (the calibration fixture at
+reltol = 1e-4, ngspice run by hand on the clean-clone sign-off's netlist). Up to the strobes the
+line is uniform, 53.6 ps a tap in every slice, and every slice's strobe rises 238 ps after
+STROBE in both runs. At the slices' strobes the edge stands at 29.50 taps in CAL1 and 58.65 in
+CAL2, 29.15 taps apart for strobes 1562.55 ps apart, as the tap delay gives; after the strobe
+the taps slow to about 55 to 57 ps in both runs. The phase sweep's positions, 35.36 and 63.98,
+put the samplers' decisions 5.86 taps past the edge at the strobe in CAL1 and 5.33 in CAL2, so
+the 0.53 tap between them is in how the boundary samplers (35 and 64) decide in the two runs,
+or in how the sweep's shift moves the two strobes, not in the line's delay. The pair crossings
+that the samplers compare alternate about 44 and 62 ps apart (each pair holds a rising and a
+falling tap), which the samplers' clock phases balance (parity_skew row); at fast the two
+boundary samplers sit at places 6 and 4, away from the slice's ends, and e is -0.38 there too.
+The TOA strobe of a late hit leaves 12.7 ps later at tt than that of an early hit, which
+stretches the swept bin by about 0.4 ps (53.99 against the 53.6 of the taps) and moves e by
+about +0.2 code, the other way. The item stays open in signoff/pending (calibration_phase).

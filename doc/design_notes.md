@@ -456,7 +456,10 @@ Figures name the bench and corner that showed them.
 - **The CAL codes' systematic error on the line of twelve slices.** The phase sweep (cal_phase
   at tt, slow and fast against the clean-clone sign-off's calibration runs, doc/calibration_phase.md)
   finds the CAL strobes 1562.5 ps about 1.1 to 2.0% fewer taps apart than the swept edge's bin
-  gives, -0.32, -0.39 and -0.38 code, nearly all of it in the line. At slow a quarter of the
+  gives, -0.32, -0.39 and -0.38 code, almost none of it in the strobes' spacing. At slow a quarter of the
   strobe phases would read CAL2 - CAL1 = 18 against 19.14 and miss the calibration row. The
-  TOA strobe's later start for late hits would move the error the other way, and the slices'
-  strobe skew cancels to first order, so the cause is not found yet. Open (calibration_phase).
+  line is uniform up to the strobes (53.6 ps a tap, every slice's strobe 238 ps after STROBE,
+  the edge 29.15 taps further at CAL2's strobe than at CAL1's: one CAL1 and one CAL2 transient
+  at tt with every tap recorded), so the 0.53 tap is in how the boundary samplers decide in the
+  two runs or in how the sweep's shift moves the strobes. The TOA strobe's later start for late
+  hits moves the error the other way. Cause not found yet; open (calibration_phase).
