@@ -84,6 +84,15 @@ or in how the sweep's shift moves the two strobes, not in the line's delay. The 
 that the samplers compare alternate about 44 and 62 ps apart (each pair holds a rising and a
 falling tap), which the samplers' clock phases balance (parity_skew row); at fast the two
 boundary samplers sit at places 6 and 4, away from the slice's ends, and e is -0.38 there too.
+Taken together with the sign-off's own margin bounds (the calibration bench's margin lines:
+sampler 35's taps cross 321.6 ps after its slice's strobe in CAL1, sampler 64's 325.0 ps after
+it in CAL2, both unpassed), the sweep's step shifts of 34.8 and 55.1 ps put the margin at which
+sampler 35 (place 3) flips at about 287 ps after the strobe and sampler 64 (place 0) at about
+270 ps, against about 293 ps for sampler 22 (place 6), which the calibration bench bisects.
+If the shift moves the sampling instant one for one, the places of a slice decide up to about
+20 ps (0.4 bin) apart, a differential nonlinearity of the line that the CAL codes carry at the
+places where they step and that the swept bin, taken at one place, leaves out. The estimate
+comes from bounds and shifts, not from a bisection of each place, which would settle it.
 The TOA strobe of a late hit leaves 12.7 ps later at tt than that of an early hit, which
 stretches the swept bin by about 0.4 ps (53.99 against the 53.6 of the taps) and moves e by
 about +0.2 code, the other way. The item stays open in signoff/pending (calibration_phase).
