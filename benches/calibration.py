@@ -27,7 +27,7 @@ def read_runs(path, kinds=KINDS):
 
     The calibration bench adds 'settings RELTOL MAXSTEP', one line 'targets LATE EARLY
     PREDICTED_EARLY_PS PREDICTED_LATE_PS' naming the samplers bisected at the two ends of the window
-    and the leads at which the search expected them to flip, for each CAL run 'edge KIND CODE PS PS',
+    and the hit leads at which the search expected them to flip, for each CAL run 'edge KIND CODE PS PS',
     the half-supply crossings of the taps just before and at its code (-1 where none), and for each
     opening run 'margin KIND FIRST LOW_PS HIGH_PS', the bounds that its first unpassed sampler and
     the last passed one put on the sampler margin.

@@ -67,10 +67,10 @@ echo settings $&tolerance $&longest >> calibration.txt
 * The late end is predicted from the sampler margin, the time from the crossing of a sampler's
 * two taps to its slice's strobe at which it flips: in every opening run the first unpassed
 * sampler bounds the margin of its parity from below and the last passed one that of its parity
-* from above, and the target's parity takes the middle of its tightest bounds. The early end is predicted from the early opening's tap crossings
-* and strobe against the late end. Both ends stop at a bracket that holds the row's error from
-* the brackets under 0.05 code. The predictions only choose where to look: both ends are
-* decided by runs on either side of them.
+* from above, and the target's parity takes the middle of its tightest bounds. The early end is
+* predicted from the early opening's tap crossings and strobe against the late end. Both ends
+* stop at a bracket that holds the row's error from the brackets under 0.05 code. The
+* predictions only choose where to look: both ends are decided by runs on either side of them.
 * Search state is kept in variables, because vectors made after a transient die with its plot.
 set phase = 0
 set lead = 0
@@ -349,7 +349,7 @@ while $phase lt 6
     set early_step = $&limit
     set early_found = 0
     set late_step = $&limit
-    * LATE PREDICTION: the target flips once the lead has made up its margin to the middle of the
+    * LATE PREDICTION: the target flips once the hit lead has made up its margin to the middle of the
     * bounds of its parity. Where no opening bounds it from above at its parity, its own run's
     * last passed sampler does, and where the bounds do not meet, its own run's middle stands.
     let odd = $late_target - 2 * floor($late_target / 2)
