@@ -27,7 +27,6 @@ def record(folder):
         "reltol": settings["reltol"], "step_ps": settings["step_ps"],
         "late": late_target, "late_ps": late_lead, "early": early_target, "early_ps": early_lead,
         "predicted_miss_ps": targets["predicted_ps"] - early_lead,
-        "predicted_late_miss_ps": targets["predicted_late_ps"] - late_lead,
         "cal1_edge_ps": calibration.edge_delay_ps(runs, "cal1"),
         "cal2_edge_ps": calibration.edge_delay_ps(runs, "cal2"),
         "netlist": netlist,
