@@ -8,7 +8,7 @@ TT_LIB := sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all clean macro test signoff layout-plot crossings energy calibration-phase calibration-convergence
 
-all: build/run_control.spice build/gds/toa_slice.gds build/gds/toa_array.gds
+all: build/run_control.spice build/gds/toa_slice.gds build/gds/toa_array.gds build/encoder_cosim.vvp
 
 # RUN CONTROL
 build/lib/$(TT_LIB): $(KIT_HD)/lib/$(TT_LIB)
@@ -21,6 +21,18 @@ build/run_control.json: rtl/run_control.sv synth/run_control.ys build/lib/$(TT_L
 build/run_control.spice: build/run_control.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< -o $@ --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 		--port shaper_rst_n=SHAPER_RSTN --power VDDV --ground VSS
+
+# ENCODER
+build/tdc_encoder.json: rtl/tdc_encoder.sv synth/tdc_encoder.ys build/lib/$(TT_LIB)
+	TMPDIR=/tmp $(YOSYS) -q -l build/tdc_encoder.yosys.log -s synth/tdc_encoder.ys
+
+# The whole-circuit benches run the encoder's RTL through ngspice's d_cosim.
+IVERILOG ?= iverilog
+
+build/encoder_cosim.vvp: rtl/tdc_encoder.sv benches/encoder_cosim.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s encoder_cosim -o $@ \
+		$(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v $^
 
 # LAYOUT
 build/gds/toa_slice.gds build/gds/toa_array.gds &: layout/toa_slice.py

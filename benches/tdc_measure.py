@@ -271,6 +271,87 @@ def average_power_w(idle_energy, hit_energy, hits_per_second=400e3):
     return idle_energy / (PERIOD_NS * 1e-9) + hits_per_second * hit_energy
 
 
+# ENCODER WORDS
+
+WORD_DELAY_NS = 137.5
+WORD_READ_NS = 1.0
+WORD_FIELDS = (("toa_code", 8), ("cal1_code", 8), ("cal2_code", 8), ("toa_ps", 12))
+
+
+def encoder_words(table, vdd):
+    """The encoder's words, one at each rising edge of VALID or OVERFLOW, read 1 ns after it."""
+    time = column(table, "time")
+    flags = [(edge, name) for name in ("valid", "overflow")
+             for edge in crossings(time, column(table, name), vdd / 2, True)]
+    words = []
+    for edge, flag in sorted(flags):
+        if words and edge - words[-1]["time"] < WORD_READ_NS * 1e-9:
+            raise MeasureError(f"two words at {edge * 1e9:.2f} ns")
+        read = edge + WORD_READ_NS * 1e-9
+        word = {"time": edge}
+        for name, width in WORD_FIELDS:
+            bits = [logic_level(value_at(time, column(table, f"{name}{bit}"), read), vdd, f"{name}{bit}")
+                    for bit in range(width)]
+            word[name] = sum(level << bit for bit, level in enumerate(bits))
+        for name in ("valid", "overflow"):
+            word[name] = logic_level(value_at(time, column(table, name), read), vdd, name)
+        if not word[flag]:
+            raise MeasureError(f"{flag.upper()} rose at {edge * 1e9:.2f} ns and did not stay high")
+        words.append(word)
+    return words
+
+
+def words_of_hits(records, words):
+    """The word of each strobed TOA period, due 137.5 ns after its T; a word left over fails."""
+    found = {}
+    left = list(words)
+    for record in records:
+        if mode_name(record) != "toa" or not record["strobed"]:
+            continue
+        due = record["rise"] + WORD_DELAY_NS * 1e-9
+        matches = [word for word in left if abs(word["time"] - due) < WORD_READ_NS * 1e-9]
+        if len(matches) != 1:
+            raise MeasureError(f"the hit at {record['rise'] * 1e9:.2f} ns gave {len(matches)} words "
+                               f"at {due * 1e9:.2f} ns")
+        found[record["rise"]] = matches[0]
+        left.remove(matches[0])
+    if left:
+        raise MeasureError("words without a hit at " + ", ".join(f"{word['time'] * 1e9:.2f} ns" for word in left))
+    return found
+
+
+def encoded_hits(records, hits, words, taps=TAPS):
+    """Measured hits with TOA_PS and the bin from their words, each word checked against THERM.
+
+    A measured hit's word must be VALID with the codes that the bench reads from THERM, and an
+    overflow hit's word must be OVERFLOW.
+    """
+    measured = {hit["rise"]: hit for hit in hits}
+    encoded = []
+    for record in records:
+        word = words.get(record["rise"])
+        if word is None:
+            continue
+        stamp = f"the word of the hit at {record['rise'] * 1e9:.2f} ns"
+        hit = measured.get(record["rise"])
+        if hit is None:
+            if record["taps"] < taps or not word["overflow"] or word["valid"]:
+                raise MeasureError(f"{stamp}: VALID {word['valid']} and OVERFLOW {word['overflow']} "
+                                   f"after {record['taps']} taps with no calibration")
+            continue
+        if not word["valid"] or word["overflow"]:
+            raise MeasureError(f"{stamp}: VALID {word['valid']} and OVERFLOW {word['overflow']}")
+        codes = (word["toa_code"], word["cal1_code"], word["cal2_code"])
+        decoded = (taps - hit["taps"], hit["cal1"], hit["cal2"])
+        if codes != decoded:
+            raise MeasureError(f"{stamp}: codes {codes} against {decoded} read from THERM")
+        if word["cal2_code"] <= word["cal1_code"]:
+            raise MeasureError(f"{stamp}: VALID with CAL2_CODE {word['cal2_code']} not above CAL1_CODE {word['cal1_code']}")
+        encoded.append(dict(hit, word=word, toa_ps=word["toa_ps"],
+                            bin_ps=CAL_SPACING_PS / (word["cal2_code"] - word["cal1_code"])))
+    return encoded
+
+
 # FIGURES
 
 def print_figures(figures):

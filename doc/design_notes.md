@@ -463,3 +463,14 @@ Figures name the bench and corner that showed them.
   at tt with every tap recorded), so the 0.53 tap is in how the boundary samplers decide in the
   two runs or in how the sweep's shift moves the strobes. The TOA strobe's later start for late
   hits moves the error the other way. Cause not found yet; open (calibration_phase).
+- **Model offsets from the schematic sampler.** The first cut of the model took each parity's
+  sampler offset from short runs of the schematic sampler between schematic taps, as the
+  sampler_offset bench runs it: -108.5 ps for the even samplers and -124.0 ps for the odd ones at tt
+  (clock rise less the crossing of its two taps at the flip). In the line of drawn slices the
+  samplers read an edge that crosses about 290 to 315 ps after their slice's clock (one CAL1 run at tt
+  with its taps and clocks recorded: the clock of slice 3 rose at 4.734 ns and sampler 34, whose taps
+  cross at about 5.02 ns, read passed), so the model would have read 3 to 4 codes more than the
+  transistors. The drawn sampler's wiring and the strobe buffer's load account for the difference.
+  The model now takes each parity's offset from its own line runs, as the middle of the bounds that
+  the CAL pair's and the two TOA hits' thermometers put on it, and only the spread about it from the
+  schematic sampler copies under mismatch.
