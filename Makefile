@@ -69,6 +69,9 @@ calibration-phase: all
 calibration-convergence: all
 	scripts/calibration_convergence.sh
 
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/hipstrobe/spec doc build/energy
+
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests

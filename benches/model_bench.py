@@ -135,23 +135,23 @@ def latencies(runs, crossings):
 
 
 def margins(runs, thresholds, numbers):
-    """Bounds on each parity's sampler offset from the thermometers of strobed runs: a passed
-    sampler's offset is at most its clock less the launch and its threshold, an unpassed one's
-    above it. Returns (low, high) in ps by parity."""
-    bounds = {0: [-1e9, 1e9], 1: [-1e9, 1e9]}
+    """Bounds on the samplers' offset from the thermometers of strobed runs: a passed sampler's
+    offset is at most its clock less the launch and its threshold, an unpassed one's above it.
+    Both parities share the bounds, because each run bounds only one parity from each side and
+    four runs leave each parity's own bounds up to a bin and a half apart at slow. Returns
+    (low, high) in ps; low may exceed high where mismatch crosses them."""
+    low, high = -1e9, 1e9
     for number in numbers:
         run = runs[number]
         for k, bit in enumerate(run["bits"]):
             margin = (run["clocks"][k // 8] - run["launch"]) * 1e12 - thresholds[k]
-            low, high = bounds[k % 2]
             if bit:
-                bounds[k % 2][1] = min(high, margin)
+                high = min(high, margin)
             else:
-                bounds[k % 2][0] = max(low, margin)
-    for parity, (low, high) in bounds.items():
-        if low < -1e8 or high > 1e8:
-            raise mf.MeasureError(f"no run bounds the offset of parity {parity} from both sides")
-    return bounds
+                low = max(low, margin)
+    if low < -1e8 or high > 1e8:
+        raise mf.MeasureError("no run bounds the sampler offset from both sides")
+    return low, high
 
 
 def line_runs(folder, netlist, header, extra=0):

@@ -15,7 +15,8 @@ def parameters(folder, netlist, header, seed, extra=0, fit_runs=(1, 2, 3, 4)):
     vdd, runs, crossings = mb.line_runs(folder, netlist, header, extra)
     params = mb.latencies(runs, crossings)
     bounds = mb.margins(runs, params["threshold_ps"], fit_runs)
-    means = {parity: (low + high) / 2 for parity, (low, high) in bounds.items()}
+    middle = sum(bounds) / 2
+    means = {0: middle, 1: middle}
     sigma = 0.0
     if seed:
         _, sigma = mb.sampler_spread(folder, netlist, header, seed)
@@ -38,10 +39,8 @@ def main():
         "mean_bin_ps": mean,
         "codes": len(bins),
         "valid_words": sum(word["valid"] for word in words),
-        "offset_even_ps": (bounds[0][0] + bounds[0][1]) / 2,
-        "offset_odd_ps": (bounds[1][0] + bounds[1][1]) / 2,
-        "offset_even_bound_ps": bounds[0][1] - bounds[0][0],
-        "offset_odd_bound_ps": bounds[1][1] - bounds[1][0],
+        "offset_ps": sum(bounds) / 2,
+        "offset_bound_ps": bounds[1] - bounds[0],
         "offset_sigma_ps": sigma,
         "cal1_taps": runs[1]["code"],
         "cal2_taps": runs[2]["code"],

@@ -132,11 +132,11 @@ def read_words(path, count):
 # LINEARITY
 def density(words, window=WINDOW_PS):
     """Code density of TOA_CODE over hits spread evenly across the window. The lowest and
-    highest codes are cut by the window's ends and are left out. Returns the bins in ps by
+    highest codes are cut by the window's ends and are left out, as are hits that gave no word. Returns the bins in ps by
     code and the mean bin."""
     counts = {}
     for word in words:
-        if word["overflow"]:
+        if word["overflow"] or word["toa"] < 0:
             continue
         counts[word["toa"]] = counts.get(word["toa"], 0) + 1
     total = sum(counts.values())

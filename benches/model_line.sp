@@ -37,8 +37,9 @@ set half = $&half
 echo vdd $supply > model_line.txt
 
 * RUNS
-* 0 line: CLK rises at 11 ns, so the edge launched at 1.5 ns passes all 96 taps before the
-* strobe and the line reset at every corner. 1 cal1 and 2 cal2 with T at 6 ns, then TOA hits
+* 0 line: CLK rises at 12 ns, so the edge launched at 2.9 ns passes all 96 taps before the
+* strobe and the line reset at every corner. At slow the line reset is released too late for a
+* PULSE 1 ns after the CLK fall. 1 cal1 and 2 cal2 with T at 6 ns, then TOA hits
 * at leads of 2.0 and 0.05 ns and @EXTRA@ more from 1.6 ns down in steps of 0.4 ns. Each run
 * stops once the samplers have decided at slow. The sources change with alter, so the netlist
 * is expanded once.
@@ -49,9 +50,9 @@ while $run lt $runs
   set stop = 9n
   if $run eq 0
     set kind = line
-    alter @vclk[pwl] = [ 0 $supply 0.46n $supply 0.54n 0 10.96n 0 11.04n $supply ]
-    alter @vpulse[pwl] = [ 0 0 1.46n 0 1.54n $supply ]
-    set stop = 13n
+    alter @vclk[pwl] = [ 0 $supply 0.46n $supply 0.54n 0 11.96n 0 12.04n $supply ]
+    alter @vpulse[pwl] = [ 0 0 2.86n 0 2.94n $supply ]
+    set stop = 14n
   end
   if $run eq 1
     set kind = cal1

@@ -162,10 +162,11 @@ def test_latencies_from_a_known_record(tmp_path):
 def test_margins_bracket_the_offset(tmp_path):
     vdd, runs, crossings = mb.read_line_record(line_record(tmp_path / "model_line.txt"))
     params = mb.latencies(runs, crossings)
-    bounds = mb.margins(runs, params["threshold_ps"], (1, 2, 3, 4))
-    for low, high in bounds.values():
-        assert low < -100.0 <= high + 1e-6
-        assert high - low < 2 * TAP_PS
+    low, high = mb.margins(runs, params["threshold_ps"], (1, 2, 3, 4))
+    assert low < -100.0 <= high + 1e-6
+    assert high - low < TAP_PS
+    with pytest.raises(mf.MeasureError):
+        mb.margins({0: dict(runs[1], bits=[1] * 96)}, params["threshold_ps"], (0,))
 
 
 @pytest.mark.parametrize("drop", ["crossing 5 ", "clock 3 4 ", "bit 2 7 ", "code 1 "])

@@ -474,3 +474,12 @@ Figures name the bench and corner that showed them.
   The model now takes each parity's offset from its own line runs, as the middle of the bounds that
   the CAL pair's and the two TOA hits' thermometers put on it, and only the spread about it from the
   schematic sampler copies under mismatch.
+- **Parity offsets of the model from four runs.** Each parity first took its own offset, the middle of
+  the bounds that the CAL pair's and the two TOA hits' thermometers put on it. Each run bounds only one
+  parity from each side, so the bounds stayed 50 to 120 ps wide at slow, the two parities' offsets came
+  out 66 ps apart where the drawn slice's parity skew is under 0.1 bin, and the model read a DNL that
+  alternated by about 1 LSB (1.21 LSB in one of two samples at slow, `signoff sim` model_dnl). Both
+  parities now share one offset, bounded by every sampler of the four runs (8 to 40 ps wide), and each
+  sampler's parity shows in its own threshold. The same records then gave 0.52 and 0.31 LSB at slow.
+  The model's parity skew is then that of the tap crossings, which overstates the drawn slice's by up to
+  about 0.1 bin at slow.
