@@ -72,6 +72,11 @@ calibration-convergence: all
 datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/hipstrobe/spec doc build/energy
 
+# The folder flow/ would otherwise leave this target up to date.
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests

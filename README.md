@@ -21,8 +21,12 @@ its samplers, is drawn, and every bench that holds the line simulates its extrac
  PD ─► power_header ─► VDDV (every block above), READY
 ```
 
-The encoder is not built yet. Its place in the macro holds one kit inverter and 5 fF of wire on
-each THERM bit, so that the samplers see their load.
+The encoder (rtl/tdc_encoder.sv) corrects bubbles, counts the three thermometers and divides
+sequentially for TOA_PS, so that each word comes 137.5 ns after its hit's window closed. In the
+whole-circuit benches it runs as its RTL through ngspice's d_cosim (Icarus), behind one kit
+inverter and 5 fF of wire on each THERM bit as its input load, while run control runs as the kit
+cells' transistors. Its timing, routing and energy come from the kit's OpenROAD flow. The
+datasheet (doc/datasheet.md) gives the ports, the pin timing and every row at each corner.
 
 ## The line's length
 
@@ -189,10 +193,14 @@ time, inside CI's two hours.
 | edge shaper | cells/edge_shaper.spice | nfet_01v8, pfet_01v8 | input gates, launch flop with its arm, second-rise flop behind two inverters, strobe selector with a CLK leg built like the CALCLK leg, d1, enable latch with threshold filters, d2, self-holding strobe gate, spine driver, STROBED flag, line reset held until MODE_SET, and LRST, the line reset of periods that were strobed, once the strobe has fallen, onto the slices' reset spine |
 | power header | cells/power_header.spice | nfet_01v8, pfet_01v8 | stage 1 as a current mirror from a long-NMOS reference with a start kick, a detector near VDD that enables stages 2 and 3 and gives READY, 30 pF of MOS decoupling, PD driver and CLAMP |
 | run control | rtl/run_control.sv | sky130_fd_sc_hd | reset synchroniser, mode sequencer whose next mode is taken only by the clock gate's latch at the CLK fall, MODE_SET from the held mode, clock gate for the mode flops and the encoder; simulated as the kit cells' transistors |
-| macro | whole circuit from power-down, 14 periods: hits at leads of 2.0, 1.0 and 0.05 ns, an overflow hit, stray pulses, two idle periods | 3 | 10.0 min (29.9 min) | 4.5 GB |
+| encoder | rtl/tdc_encoder.sv | sky130_fd_sc_hd | own clock gate, bubble correction by a three-tap majority, counts, CAL checks, a restoring divider of four quotient bits a CLK fall; simulated as RTL through d_cosim |
+| logic | rtl/hipstrobe_logic.sv, flow/ | sky130_fd_sc_hd | run control and encoder as one block for the OpenROAD flow |
+| macro | cells/hipstrobe.spice | the above | header, shaper, line and run control on VDDV, with the encoder's input load on THERM |
+| model | model/hipstrobe_model.sv | real-number SystemVerilog | the line as 96 threshold times, each sampler's own offset, the launch and strobe latencies of the TOA, CAL1 and CAL2 runs, the edge shaper's rules, and run control and the encoder as their RTL |
 
-The macro's ports in this cut are PULSE, CLK, CALCLK, PD, RST_N, VDD and VSS. The codes are read
-from the samplers' latches (THERM) at each CLK fall, as the encoder will read them.
+The macro subcircuit's pins are PULSE, CLK, CALCLK, PD, RST_N, VDD and VSS. The benches connect
+the encoder to THERM, STROBED, READY and RST_N inside it, and the encoder gives TOA_CODE,
+CAL1_CODE, CAL2_CODE, TOA_PS, VALID and OVERFLOW.
 
 | event in a period (T is the CLK rise) | time |
 |---|---|
@@ -210,9 +218,10 @@ and the next period is armed as after any other.
 
 ## Setting up and running
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic,
-netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 and `signoff`, the sign-off
-command of this machine. `signoff` judges every figure against the specification. Its last line
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice (with d_cosim), Icarus Verilog, Yosys
+with `read_slang`, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, netgen, KLayout
+with its Python module (`$PYTHON_EXE`), Python 3 and `signoff`, the sign-off command of this
+machine. The datasheet's plots need matplotlib, which CI does not use. `signoff` judges every figure against the specification. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in signoff/pending.
 
@@ -221,7 +230,7 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make macro` | synthesises run control, draws the slice, then runs the whole-macro bench at typical (it says so first: about 11 CPU minutes on one thread and 4.5 GB) and prints the codes of each hit, the power and the bench's rows. While a row that it shows is missed (the power row, today), it ends in an error from make. |
-| `make test` | installs pytest if it is missing and runs the tests of the netlister and the measurement code |
+| `make test` | installs pytest if it is missing and runs the tests of the netlister, the measurement code, the encoder, the model and the plots |
 
 `make signoff` runs the whole sign-off (signoff/slice.toml, then signoff/hipstrobe.toml), and
 `.ci/run` does what CI does. Open items are listed in signoff/pending, which CI prints.
@@ -233,6 +242,7 @@ On a fresh machine two commands do all the set-up:
 | `make calibration-convergence` | the calibration bench at the sign-off's settings and with reltol and the maximum step halved, at tt, slow and fast (JOBS runs at a time; WIDE_FROM names a sign-off folder whose own runs stand for the first half) | doc/calibration_convergence.md |
 | `make calibration-phase` | calibration and cal_phase benches at tt, slow, fast and the two ff crossings | doc/calibration_phase.md |
 | `make layout-plot` | doc/toa_slice.png from the drawn slice | |
+| `make datasheet-plots` | the datasheet's plots from the sign-off's records and `make energy`'s | doc/*.png |
 
 ## Files
 
@@ -240,7 +250,9 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | cells/ | one SPICE subcircuit a block; toa_line and hipstrobe are the levels above the leaf blocks |
 | layout/ | the klayout.db script that draws the slice and its array, and the script of its picture |
-| rtl/, synth/, scripts/ | run control in SystemVerilog, its Yosys script, the netlister to kit-cell SPICE, the job count and the sweeps outside CI |
+| rtl/, synth/, scripts/ | run control, the encoder and the logic block in SystemVerilog, their Yosys scripts, the netlister to kit-cell SPICE, the job count, the sweeps outside CI and the datasheet's plots |
+| model/ | the real-number model, its parameter reader, the logic bench and the code-density testbench |
+| flow/ | the OpenROAD flow script of the logic, its configuration, constraints and energy bench |
 | benches/ | ngspice benches and the Python that turns their records into figures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes, crossings, energy account, calibration convergence and phase sweep, the slice's picture |
