@@ -18,10 +18,35 @@ def read(name):
         return handle.read()
 
 
+# A VCD of 325 ns, written by each test since the project commits no waveforms
+VCD = """$timescale
+	1ps
+$end
+$scope module energy_bench $end
+$scope module dut $end
+$var wire 1 ! CLK $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+$end
+#12500
+1!
+#25000
+0!
+#325000
+0!
+"""
+
+
 @pytest.fixture
 def work(tmp_path):
     folder = tmp_path / "flow"
     shutil.copytree(CASES, folder)
+    for run in ("hit", "idle"):
+        (folder / f"{run}.vcd").write_text(VCD)
     return folder
 
 
@@ -127,8 +152,8 @@ def test_hit_and_idle_swapped_fail():
 
 
 def test_vcd_span_in_its_own_unit():
-    assert figures.vcd_span(read("hit.vcd"), "hit") == pytest.approx(325e-9)
-    text = read("hit.vcd").replace("1ps", "1ns").replace("#12500", "#12").replace(
+    assert figures.vcd_span(VCD, "hit") == pytest.approx(325e-9)
+    text = VCD.replace("1ps", "1ns").replace("#12500", "#12").replace(
         "#25000", "#25").replace("#325000", "#325")
     assert figures.vcd_span(text, "hit") == pytest.approx(325e-9)
 
