@@ -42,41 +42,46 @@ calibration.
 
 ## Results
 
-Every figure below is from ngspice. "extracted" means that the figure's bench held the drawn
-slice's extraction (capacitance only), "schematic" that every block in it was simulated from its
-schematic with junction areas and estimated wire loads. The figures are from the whole `signoff
-run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit
-"Calibration bench: the late end predicted from the openings' sampler margin bounds and searched
-like the early end; the slice's energy transients out of the sign-off into their own deck". Its
-verdicts were SIGNOFF OPEN (hipstrobe) and SIGNOFF PASS (slice), 109 tests passed, exit 0. The
-model, the encoder and the logic are not built yet.
+Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv; each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
 
-| row | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| bin (mean tap delay), -20 / 27 / 85 C | at most 100 ps | 53.5 / 53.6 / 53.8 ps | 80.7 / 78.7 / 76.9 ps | 40.3 / 40.6 / 41.1 ps | extracted |
-| bin_floor (project row) | at least 19 ps | 53.5 ps | 76.9 ps | 40.3 ps | extracted |
-| line_reset: LRST to the slice at rest, -20 / 27 / 85 C (project row) | at most 1000 ps | 466 / 471 / 478 ps | 696 / 689 / 686 ps | 349 / 354 / 362 ps | extracted |
-| sampling-latch timing offset, sigma of 20 fixed-seed samples | at most 0.3 bin | 0.090 | 0.114 | 0.077 | schematic |
-| calibration: CAL2 - CAL1 against 1562.5 ps over the swept bin | at most 1 code | 0.060 | 0.137 | 0.036 | extracted |
-| calibration_bracket: the brackets' share of it (project row) | at most 0.06 code | 0.050 | 0.051 | 0.050 | extracted |
-| calibration_cold at ff, 1.98 V, -20 C (project row) | 15 to 85 codes | | | 39 codes | extracted |
-| line_length: CAL2 at ff, 1.98 V, -20 C (project row) | at most 83 taps | | | 77 taps | extracted |
-| function: two hits 1 ns apart, each with its own calibration | at most 2 LSB | 0.56 | 0.16 | 1.32 | extracted |
-| toa_absolute: TOA_PS against the edge time, worst of three hits (project row) | at most 1.5 LSB | 0.63 | 0.34 | 0.78 | extracted |
-| overflow_recovery: a hit after an overflow hit measured (project row) | at least 1 | 1 | 1 | 1 | extracted |
-| mode_sequence: run control's errors (project row) | 0 | 0 | 0 | 0 | schematic |
-| average power at 400 k hits/s | at most 60 uW | 63.9 uW, missed | | | extracted |
-| wake-up to the first registered valid code | at most 100 ns | | 89.6 ns | | extracted |
-| power-down supply current | at most 5 uA | | | 0.009 uA | extracted |
-| inrush at wake-up (project row) | at most 5 mA | 2.76 mA | 2.00 mA | 3.48 mA | schematic |
-| narrowest strobe (project row) | at least 1 ns | 1.83 ns | 3.09 ns | 1.25 ns | schematic |
-| second-rise flop margin (project row) | at least 100 ps | 240 ps | 352 ps | 188 ps | schematic |
-| lrst_after_strobe: LRST after the last slice's strobe fall (project row) | at least 0 | 308 ps | 503 ps | 217 ps | schematic |
-| launches without a hit (project row) | 0 | 0 | 0 | 0 | schematic |
-| parity skew of the sampler thresholds (project row) | within 0.1 bin | 0.076 | -0.081 | -0.068 | extracted |
-| runts at the enable latch's balance point (project row) | 0 | | 0 | | schematic |
-| d2 in enable-latch time constants (project row) | at least 10 | | 2.7, missed | | schematic |
-| DNL, INL (model); model agreement; logic bench, reset, slack, routing | | not built | | | |
+The datasheet (doc/datasheet.md) holds the same table with the ports, the pin timing and the curves.
+
+| row | limit | tt | slow | fast | margin | source |
+|---|---|---|---|---|---|---|
+| bin | at most 100 ps | 53.76 | 80.74 | 41.13 | 19.3 | extracted |
+| calibration | at most 1 codes | 0.0597 | 0.1373 | 0.03601 | 0.863 | extracted |
+| dnl | at most 0.9 LSB | 0.3885 | 0.5231 | 0.3896 | 0.377 | model (extracted line) |
+| sampler_offset | at most 0.3 LSB | 0.09033 | 0.1137 | 0.07665 | 0.186 | schematic |
+| power | at most 60 uW | 63.06 |  |  | -3.06 (missed) | extracted, encoder as RTL |
+| wakeup | at most 100 ns |  | 89.6 |  | 10.4 | extracted |
+| powerdown | at most 5 uA |  |  | 0.009125 | 4.99 | extracted |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.3885 | 0.5231 | 0.3896 | -0.0231 (missed) | model (extracted line) |
+| inl_stretch (stretch) | at most 1 LSB | 0.9111 | 0.9378 | 0.8471 | 0.0622 | model (extracted line) |
+| function_typical | at most 2 LSB | 0.5586 |  |  | 1.44 | extracted, encoder as RTL |
+| function | at most 2 LSB | 0.5586 | 0.3406 | 1.313 | 0.687 | extracted, encoder as RTL |
+| model_agreement | at most 1 LSB | 1 | 0 | 1 | 0 | model against extracted |
+| logic_bench | at most 0 | 0 |  |  | 0 | RTL in Icarus |
+| logic_reset | at most 0 | 0 |  |  | 0 | RTL in Icarus |
+| logic_setup | at least 0 ns | -22.41 |  |  | -22.4 (missed) | OpenROAD flow |
+| logic_hold | at least 0 ns | 0.2289 |  |  | 0.229 | OpenROAD flow |
+| logic_routed | at most 0 | 0 |  |  | 0 | OpenROAD flow |
+| bin_floor | at least 19 ps | 53.53 | 76.91 | 40.29 | 21.3 | extracted |
+| line_reset | at most 1000 ps | 478.3 | 696.1 | 361.8 | 304 | extracted |
+| calibration_cold | at least 15 and at most 85 codes |  |  | 39 | 24 | extracted |
+| calibration_bracket | at most 0.06 codes | 0.04978 | 0.0507 | 0.04986 | 0.0093 | extracted |
+| line_length | at most 83 taps |  |  | 77 | 6 | extracted |
+| parity_skew | at least -0.1 and at most 0.1 LSB | 0.07583 | -0.08129 | -0.06839 | 0.0187 | extracted |
+| toa_absolute | at most 1.5 LSB | 0.6208 | 0.3365 | 0.7692 | 0.731 | extracted, encoder as RTL |
+| overflow_recovery | at least 1 | 1 | 1 | 1 | 0 | extracted, encoder as RTL |
+| mode_sequence | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| inrush | at most 5 mA | 2.761 | 2.003 | 3.484 | 1.52 | schematic |
+| strobe_width | at least 1 ns | 1.828 | 3.086 | 1.252 | 0.252 | schematic |
+| second_margin | at least 100 ps | 239.8 | 352.1 | 187.5 | 87.5 | schematic |
+| lrst_after_strobe | at least 0 ps | 307.6 | 502.6 | 216.8 | 217 | schematic |
+| false_launch | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| enable_runts | at most 0 |  | 0 |  | 0 | schematic |
+| enable_settling | at least 10 |  | 2.725 |  | -7.28 (missed) | schematic |
+| encoder_power | at most 4 uW | 31.62 |  |  | -27.6 (missed) | OpenROAD flow |
 
 The calibration bench bisects the hit lead at both ends of the window on two samplers at
 the same place of their slices (22 and 54 at tt, 23 and 39 at slow) at reltol = 1e-4 and steps
@@ -86,7 +91,7 @@ the swept bins of 53.99, 81.65 and 41.16 ps. Each end's search starts where it i
 flip (the late end from the opening runs' bounds on the sampler margin, the early end from the
 late end), and runs on either side of it decide it: 6, 8 and 8 swept runs at tt, slow and fast.
 
-Other figures of the same runs:
+Other figures, from the clean-clone sign-off before the model and the logic (commit "Calibration bench: the late end predicted from the openings' sampler margin bounds and searched like the early end; the slice's energy transients out of the sign-off into their own deck"), whose analog circuits are those of this run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -483,3 +483,12 @@ Figures name the bench and corner that showed them.
   sampler's parity shows in its own threshold. The same records then gave 0.52 and 0.31 LSB at slow.
   The model's parity skew is then that of the tap crossings, which overstates the drawn slice's by up to
   about 0.1 bin at slow.
+- **Encoder too deep for half a period at slow.** The first encoder counts each bubble-corrected
+  thermometer with a ripple of 96 additions and forms TOA_PS's operands with two constant products
+  and a saturation compare, all between the CAL2 fall and the first divider fall. The flow (slow
+  corner, 5% derate) puts that path's arrival at 36.0 ns against 13.8 ns required, -22.41 ns of
+  slack, and the count alone ends at about 17 ns; the same logic costs 38 pJ of the encoder's 79 pJ
+  a hit. Not mended yet (logic_setup, encoder_power in signoff/pending).
+- **run control's netlist from OpenROAD's write_cdl.** write_cdl wrote the same 20 kit-cell instances,
+  but with lower-case ports in alphabetical order, no VDDV or VSS port and the flops' constant-1 input
+  on an undriven net, and it has no option for any of these. scripts/spice_netlist.py stays.
