@@ -173,11 +173,15 @@ Peak memory is GNU time's around `signoff sim` of one run (slice: around `signof
 | macro | whole circuit from power-down, 14 periods: hits at leads of 2.0, 1.0 and 0.05 ns, an overflow hit, stray pulses, two idle periods | 3 | 10.0 min (29.9 min) | 4.5 GB |
 | wakeup | whole circuit, PD released at the worst phase | 1 | 3.8 min | 4.5 GB |
 | powerdown | whole circuit in power-down | 1 | 1.0 min | not measured on this design |
+| model_dnl | shaper and line of drawn slices under mismatch (five transients), two schematic sampler copies, the model over 20,000 hits (span in the sign-off on 3cdd819) | 9, and 9 for its planted fault | 4.7 min (42.6 min) | not measured (one whole-line run held 5.4 GB in a plain ngspice run) |
+| model_agreement | the same line runs with four more TOA hits, the model on those hits | 3 | 6.7 min (20.0 min) | not measured |
+| logic | model, run control and encoder in Icarus, two parameter files | 1 | 0.01 min | not measured |
+| flow | the logic through the stock OpenROAD flow, slow and fast timing, energy bench | 1 | 6.1 min | 0.6 GB (GNU time around `signoff sim`) |
 | energy | the macro's blocks with an ammeter each, one hit, two idle periods (`make energy`) | outside CI | 4.2 CPU min at tt | 4.5 GB |
 | slice_energy | the slice bench's slices: the energy of a strobe with and without an edge, and of the edge (`make energy`) | outside CI | 0.8 CPU min at tt (GNU time around `signoff sim`) | 1.1 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift (`make calibration-phase`) | outside CI | not run on this line | |
 
-In that clean-clone `.ci/run`, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
+In the clean-clone sign-off on 3cdd819 the specification check's runs spanned 168 minutes in all (table above), before the faults, whose dnl fault reruns model_dnl nine times (about 42 minutes more); that run's GNU time figure was not written down before this stop. In the earlier clean-clone `.ci/run`, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
 minutes of wall time with four runs at a time, peak 4.5 GB a run, `signoff run
 signoff/slice.toml` 3.5 CPU minutes and 1.0 minute, and the whole `.ci/run` 102 CPU minutes and
 27 minutes of wall time (GNU time). The clean-clone run before it, on commit "Wake-up bench: CLK
