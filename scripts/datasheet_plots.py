@@ -127,7 +127,7 @@ def edge_time_ps(lead_ps):
 
 
 def run_words(folder):
-    """The words of one model run, checked against the leads that the bench fed it, without the
+    """The words of one model run, checked against the hit leads that the bench fed it, without the
     hits that got no word."""
     try:
         with open(os.path.join(folder, "model_hits.txt")) as hits:
