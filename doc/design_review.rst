@@ -284,8 +284,9 @@ Fourth round
 
 The fourth round was held on the drawn macro after the corners were closed: a clean-clone
 sign-off, the netlists, benches and design notes, short block runs on the extracted slice, and
-whole-macro runs of cases that CI did not hold. Each finding is covered by a bench that CI runs,
-or by a make target whose results are written down.
+whole-macro runs of cases that CI did not hold. Each finding but W10, which corrects the
+documents alone, is covered by a bench that CI runs, or by a make target whose results are
+written down.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +377,9 @@ or by a make target whose results are written down.
      - None needed: the whole macro at ff, 1.62 V, 85 C wakes in 94.3 ns (READY 33.5 ns
        after PD), within the 100 ns of the wake-up row.
      - wakeup bench at that crossing, once (doc/crossings.md)
+   * - W10
+     - medium
+     - Datasheet and README overstated the slow parity skew, the model's DNL, the VALID and
+       OVERFLOW edges, TOA_CODE after wake-up and the power-down current.
+     - Those claims narrowed or withdrawn.
+     - documents alone

@@ -14,6 +14,31 @@ SOURCES = {
     "logic": "RTL in Icarus", "flow": "OpenROAD flow",
 }
 
+# Cells whose figure the bench is known to misstate, keyed by row and by corner, "margin" or
+# "source", with the words that the table gives instead; "{}" stands for the computed text. The
+# datasheet's section "What was not run, and what is not met" gives the reasons.
+QUALIFIED = {
+    # The parity bench strobes for 1 ns, which at slow ends before the drawn samplers decide.
+    ("parity_skew", "slow"): "misses (see below)",
+    ("parity_skew", "margin"): "misses at slow (see below)",
+    # The model gives every sampler one offset and so leaves out the drawn samplers' own offsets.
+    ("dnl", "tt"): "{} (low, see below)",
+    ("dnl", "slow"): "{} (low, see below)",
+    ("dnl", "margin"): "{} (high, see below)",
+    ("dnl_stretch", "tt"): "{} (low, see below)",
+    ("dnl_stretch", "slow"): "{} (low, see below)",
+    ("dnl_stretch", "margin"): "missed (see below)",
+    # The powerdown bench averages within 100 ns of a start with VDDV and every latch at 0 V.
+    ("powerdown", "source"): "{}; taken within 100 ns of a start from 0 V, before the leakage "
+                             "settles, so it reads low",
+}
+
+
+def qualify(row_name, where, text):
+    """A cell's text, with the words that QUALIFIED gives for it, if any."""
+    words = QUALIFIED.get((row_name, where))
+    return text if words is None else words.format(text)
+
 
 def rows(config_path):
     """Every row of a configuration and the files it includes, in order."""
@@ -80,16 +105,16 @@ def table(config_path, values_path):
             if corner in found:
                 value = worst(found[corner], row)
                 worsts.append(value)
-                cells.append(f"{value:.4g}")
+                cells.append(qualify(row["name"], corner, f"{value:.4g}"))
             else:
                 cells.append("")
         if worsts:
             value = worst(worsts, row)
             spare = margin(value, row)
-            cells.append(f"{spare:.3g}" + (" (missed)" if spare < 0 else ""))
+            cells.append(qualify(row["name"], "margin", f"{spare:.3g}" + (" (missed)" if spare < 0 else "")))
         else:
             cells.append("not measured")
-        source = SOURCES.get(row["figure"].split(".")[0], "")
+        source = qualify(row["name"], "source", SOURCES.get(row["figure"].split(".")[0], ""))
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines) + "\n"
 

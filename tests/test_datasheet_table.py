@@ -43,3 +43,25 @@ def test_garbled_values_fail(tmp_path):
         dt.read_values(path)
     with pytest.raises(OSError):
         dt.read_values(tmp_path / "missing.csv")
+
+
+def test_qualified_cells_replace_or_keep_the_figure(monkeypatch):
+    monkeypatch.setattr(dt, "QUALIFIED", {
+        ("skew", "slow"): "misses (see below)",
+        ("bin", "tt"): "{} (low, see below)",
+        ("bin", "margin"): "{} (high, see below)",
+        ("floor", "source"): "{}; reads low",
+    })
+    lines = dt.table(os.path.join(CASES, "table_config.toml"),
+                     os.path.join(CASES, "table_values.csv")).splitlines()
+    assert lines[2] == ("| bin | at most 100 ps | 53.8 (low, see below) | 80.7 | 40.3 | "
+                        "19.3 (high, see below) | extracted |")
+    assert lines[3] == "| floor | at least 19 ps | 53.5 |  | 40.3 | 21.3 | extracted; reads low |"
+    assert lines[4].startswith("| skew | at least -0.1 and at most 0.1 | 0.076 | misses (see below) | 0.02 |")
+
+
+def test_qualified_cells_name_rows_and_columns_of_the_sign_off():
+    names = {row["name"] for row in dt.rows(os.path.join(ROOT, "signoff", "hipstrobe.toml"))}
+    for row, where in dt.QUALIFIED:
+        assert row in names, row
+        assert where in dt.CORNERS + ("margin", "source"), where

@@ -42,7 +42,7 @@ calibration.
 
 ## Results
 
-Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv; each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
+Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv, with the words that the script gives to the cells that their bench is known to misstate (marked "see below" where the reason is below); each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
 
 The datasheet (doc/datasheet.md) holds the same table with the ports, the pin timing and the curves.
 
@@ -50,12 +50,12 @@ The datasheet (doc/datasheet.md) holds the same table with the ports, the pin ti
 |---|---|---|---|---|---|---|
 | bin | at most 100 ps | 53.76 | 80.74 | 41.13 | 19.3 | extracted |
 | calibration | at most 1 codes | 0.0597 | 0.1373 | 0.03601 | 0.863 | extracted |
-| dnl | at most 0.9 LSB | 0.3885 | 0.5231 | 0.3896 | 0.377 | model (extracted line) |
+| dnl | at most 0.9 LSB | 0.3885 (low, see below) | 0.5231 (low, see below) | 0.3896 | 0.377 (high, see below) | model (extracted line) |
 | sampler_offset | at most 0.3 LSB | 0.09033 | 0.1137 | 0.07665 | 0.186 | schematic |
 | power | at most 60 uW | 63.06 |  |  | -3.06 (missed) | extracted, encoder as RTL |
 | wakeup | at most 100 ns |  | 89.6 |  | 10.4 | extracted |
-| powerdown | at most 5 uA |  |  | 0.009125 | 4.99 | extracted |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.3885 | 0.5231 | 0.3896 | -0.0231 (missed) | model (extracted line) |
+| powerdown | at most 5 uA |  |  | 0.009125 | 4.99 | extracted; taken within 100 ns of a start from 0 V, before the leakage settles, so it reads low |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.3885 (low, see below) | 0.5231 (low, see below) | 0.3896 | missed (see below) | model (extracted line) |
 | inl_stretch (stretch) | at most 1 LSB | 0.9111 | 0.9378 | 0.8471 | 0.0622 | model (extracted line) |
 | function_typical | at most 2 LSB | 0.5586 |  |  | 1.44 | extracted, encoder as RTL |
 | function | at most 2 LSB | 0.5586 | 0.3406 | 1.313 | 0.687 | extracted, encoder as RTL |
@@ -70,7 +70,7 @@ The datasheet (doc/datasheet.md) holds the same table with the ports, the pin ti
 | calibration_cold | at least 15 and at most 85 codes |  |  | 39 | 24 | extracted |
 | calibration_bracket | at most 0.06 codes | 0.04978 | 0.0507 | 0.04986 | 0.0093 | extracted |
 | line_length | at most 83 taps |  |  | 77 | 6 | extracted |
-| parity_skew | at least -0.1 and at most 0.1 LSB | 0.07583 | -0.08129 | -0.06839 | 0.0187 | extracted |
+| parity_skew | at least -0.1 and at most 0.1 LSB | 0.07583 | misses (see below) | -0.06839 | misses at slow (see below) | extracted |
 | toa_absolute | at most 1.5 LSB | 0.6208 | 0.3365 | 0.7692 | 0.731 | extracted, encoder as RTL |
 | overflow_recovery | at least 1 | 1 | 1 | 1 | 0 | extracted, encoder as RTL |
 | mode_sequence | at most 0 | 0 | 0 | 0 | 0 | schematic |
@@ -82,6 +82,9 @@ The datasheet (doc/datasheet.md) holds the same table with the ports, the pin ti
 | enable_runts | at most 0 |  | 0 |  | 0 | schematic |
 | enable_settling | at least 10 |  | 2.725 |  | -7.28 (missed) | schematic |
 | encoder_power | at most 4 uW | 31.62 |  |  | -27.6 (missed) | OpenROAD flow |
+
+Because every sampler takes one offset, the model leaves out the drawn samplers' own offsets,
+which widen alternate codes, so its DNL and dnl_stretch figures at tt and slow are low.
 
 The calibration bench bisects the hit lead at both ends of the window on two samplers at
 the same place of their slices (22 and 54 at tt, 23 and 39 at slow) at reltol = 1e-4 and steps
@@ -147,8 +150,10 @@ These are budgets of the architecture, not rows of the specification.
   stage 1 is limited to 5 mA at the fastest corner.
 - The strobe offset is 0.98 ns at slow and 0.44 ns at ff, 1.98 V, -20 C (shaper bench with the
   extracted slice's spine load) against 0.6 and 0.3 ns.
-- The enable latch's d2 misses as a row (above). The parity skew holds at the three corners but
-  misses at sf, -20 C and fs, 85 C (doc/crossings.md).
+- The enable latch's d2 misses as a row (above).
+- The parity skew holds at tt and fast. It misses at slow, where the parity bench's 1-ns strobe
+  ends before the drawn samplers decide, so the sign-off's slow figure is not the slice's. It
+  also misses at sf, -20 C and fs, 85 C (doc/crossings.md).
 
 ## Benches
 

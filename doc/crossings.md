@@ -94,8 +94,9 @@ it is. The in-rush was 1.77 mA.
 ## What missed and what was not run
 
 - The parity skew misses its 0.1 bin at sf, -20 C (0.242 bin) and at fs, 85 C (-0.305 bin) on
-  the current slice, a little more than on the slice before (0.157 and -0.272). At the three
-  corners it now holds. The misses at these crossings stand in signoff/pending
+  the current slice, a little more than on the slice before (0.157 and -0.272). It holds at tt
+  and fast; at slow the parity bench's 1-ns strobe ends before the drawn samplers decide, so
+  the sign-off's slow figure is not the slice's. The misses at these crossings stand in signoff/pending
   (parity_crossings).
 - The enable latch's d2 is about eight time constants at both ff crossings and two at slow,
   against ten. It stands in signoff/pending with the row enable_settling.

@@ -33,10 +33,12 @@ benches, and its timing, routing and energy come from the kit's OpenROAD flow.
 ## Pin timing
 
 A hit at T takes three periods. Its word appears 137.5 ns after T, at the CLK fall that ends the
-divider's third period, together with a rising VALID or OVERFLOW. The word is held until the next
+divider's third period, and VALID or OVERFLOW rises with it. The word is held until the next
 word completes, and VALID and OVERFLOW fall at the next CLK fall on which the encoder is clocked,
-so each word gives one rising edge. A hit can be taken again 75 ns after a measured hit and 25 ns
-after an overflow hit. Hits during the two calibration periods are not measured.
+so each word gives one rising edge, except that overflow words in consecutive periods hold
+OVERFLOW high across both, and a word whose CAL pair fails VALID's checks comes with neither. A
+hit can be taken again 75 ns after a measured hit and 25 ns after an overflow hit. Hits during
+the two calibration periods are not measured.
 
 ```
 time (ns)      T-25      T-12.5        T   T+12.5      T+25    T+37.5      T+50    T+62.5 ... T+137.5
@@ -58,11 +60,11 @@ word, VALID                                                                     
 | TOA strobe, only after a launch | T + d1 + d2 (about 1.1 ns at tt to the slices' clocks) |
 | line reset, held to the next CLK fall | strobe + 1 ns |
 | the encoder takes the period's thermometer | T + 12.5 ns |
-| word with VALID or OVERFLOW | T + 137.5 ns |
+| word, with VALID or OVERFLOW as above | T + 137.5 ns |
 
 After PD falls the header turns on stage by stage and READY rises; the reset synchroniser's
-first flop takes the next CLK rise and its second the next fall, and the first TOA_CODE after
-wake-up is registered at the CLK fall after its strobe. Its VALID word follows 125 ns later.
+first flop takes the next CLK rise and its second the next fall, and the encoder registers the
+first TOA code at the CLK fall after its strobe, and TOA_CODE shows it with its word 125 ns later.
 
 ## Operating conditions
 
@@ -76,18 +78,18 @@ wake-up is registered at the CLK fall after its strobe. Its VALID word follows 1
 
 ## Results
 
-Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv; each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
+Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv, with the words that the script gives to the cells that their bench is known to misstate (marked "see below" where the reason is under "What was not run, and what is not met"); each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
 
 | row | limit | tt | slow | fast | margin | source |
 |---|---|---|---|---|---|---|
 | bin | at most 100 ps | 53.76 | 80.74 | 41.13 | 19.3 | extracted |
 | calibration | at most 1 codes | 0.0597 | 0.1373 | 0.03601 | 0.863 | extracted |
-| dnl | at most 0.9 LSB | 0.3885 | 0.5231 | 0.3896 | 0.377 | model (extracted line) |
+| dnl | at most 0.9 LSB | 0.3885 (low, see below) | 0.5231 (low, see below) | 0.3896 | 0.377 (high, see below) | model (extracted line) |
 | sampler_offset | at most 0.3 LSB | 0.09033 | 0.1137 | 0.07665 | 0.186 | schematic |
 | power | at most 60 uW | 63.06 |  |  | -3.06 (missed) | extracted, encoder as RTL |
 | wakeup | at most 100 ns |  | 89.6 |  | 10.4 | extracted |
-| powerdown | at most 5 uA |  |  | 0.009125 | 4.99 | extracted |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.3885 | 0.5231 | 0.3896 | -0.0231 (missed) | model (extracted line) |
+| powerdown | at most 5 uA |  |  | 0.009125 | 4.99 | extracted; taken within 100 ns of a start from 0 V, before the leakage settles, so it reads low |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.3885 (low, see below) | 0.5231 (low, see below) | 0.3896 | missed (see below) | model (extracted line) |
 | inl_stretch (stretch) | at most 1 LSB | 0.9111 | 0.9378 | 0.8471 | 0.0622 | model (extracted line) |
 | function_typical | at most 2 LSB | 0.5586 |  |  | 1.44 | extracted, encoder as RTL |
 | function | at most 2 LSB | 0.5586 | 0.3406 | 1.313 | 0.687 | extracted, encoder as RTL |
@@ -102,7 +104,7 @@ Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (e
 | calibration_cold | at least 15 and at most 85 codes |  |  | 39 | 24 | extracted |
 | calibration_bracket | at most 0.06 codes | 0.04978 | 0.0507 | 0.04986 | 0.0093 | extracted |
 | line_length | at most 83 taps |  |  | 77 | 6 | extracted |
-| parity_skew | at least -0.1 and at most 0.1 LSB | 0.07583 | -0.08129 | -0.06839 | 0.0187 | extracted |
+| parity_skew | at least -0.1 and at most 0.1 LSB | 0.07583 | misses (see below) | -0.06839 | misses at slow (see below) | extracted |
 | toa_absolute | at most 1.5 LSB | 0.6208 | 0.3365 | 0.7692 | 0.731 | extracted, encoder as RTL |
 | overflow_recovery | at least 1 | 1 | 1 | 1 | 0 | extracted, encoder as RTL |
 | mode_sequence | at most 0 | 0 | 0 | 0 | 0 | schematic |
@@ -128,7 +130,8 @@ extracted slices), with the macro bench's three hits on transistors as markers.
 
 ![DNL and INL](dnl_inl.png)
 
-DNL and INL by code, from the same 20,000 seeded hits a corner. INL is the mean error of TOA_PS
+DNL and INL by code, from the same 20,000 seeded hits a corner. Like the dnl cells, the DNL
+at tt and slow is low (see below). INL is the mean error of TOA_PS
 against the edge time in each code, after calibration, in bins of the corner's mean bin.
 
 ![Wake-up](wakeup.png)
@@ -152,11 +155,19 @@ These rows and parts stand in signoff/pending, each with its reason and its best
 - output_clamps: the outputs' NMOS clamps in power-down are not in the transistor netlist, since the encoder runs as RTL.
 - signoff_cpu: the sign-off's CPU time against the budget of 180 CPU minutes with faults.
 
+Cells of the table marked "see below":
+
+- parity_skew: the parity skew holds at tt and fast. It misses at slow, where the parity bench's
+  1-ns strobe ends before the drawn samplers decide, so the sign-off's slow figure is not the
+  slice's.
+- dnl and dnl_stretch: because every sampler takes one offset, the model leaves out the drawn
+  samplers' own offsets, which widen alternate codes, so its DNL and dnl_stretch figures at tt
+  and slow are low.
+
 Not run for this datasheet: the crossings, the calibration convergence and the phase sweep on the
 present benches (their last results are in doc/crossings.md, doc/calibration_convergence.md and
 doc/calibration_phase.md), long mismatch runs of the model beyond the sign-off's three samples a
 corner, and any transistor-level simulation of the encoder. The model's sampler offsets share one
 value for both parities, bounded by the thermometers of the bench's own CAL pair and two TOA hits,
-with each sampler's own seeded draw from the spread of two schematic sampler copies under mismatch;
-its parity skew is that of the tap crossings, which can overstate the drawn slice's by up to about
-0.1 bin at slow.
+with each sampler's own seeded draw from the spread of two schematic sampler copies under mismatch
+(see dnl and dnl_stretch above).

@@ -481,8 +481,8 @@ Figures name the bench and corner that showed them.
   alternated by about 1 LSB (1.21 LSB in one of two samples at slow, `signoff sim` model_dnl). Both
   parities now share one offset, bounded by every sampler of the four runs (8 to 40 ps wide), and each
   sampler's parity shows in its own threshold. The same records then gave 0.52 and 0.31 LSB at slow.
-  The model's parity skew is then that of the tap crossings, which overstates the drawn slice's by up to
-  about 0.1 bin at slow.
+  Because every sampler takes one offset, the model leaves out the drawn samplers' own offsets, which
+  widen alternate codes, so its DNL and dnl_stretch figures at tt and slow are low.
 - **Encoder too deep for half a period at slow.** The first encoder counts each bubble-corrected
   thermometer with a ripple of 96 additions and forms TOA_PS's operands with two constant products
   and a saturation compare, all between the CAL2 fall and the first divider fall. The flow (slow
