@@ -16,7 +16,8 @@ SOURCES = {
 
 # Cells whose figure the bench is known to misstate, keyed by row and by corner, "margin" or
 # "source", with the words that the table gives instead; "{}" stands for the computed text. The
-# datasheet's section "What was not run, and what is not met" gives the reasons.
+# datasheet's section "What was not run, and what is not met" gives the reasons of the cells
+# marked "see below"; the powerdown cell carries its own.
 QUALIFIED = {
     # The parity bench strobes for 1 ns, which at slow ends before the drawn samplers decide.
     ("parity_skew", "slow"): "misses (see below)",

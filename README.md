@@ -186,15 +186,16 @@ Peak memory is GNU time's around `signoff sim` of one run (slice: around `signof
 | slice_energy | the slice bench's slices: the energy of a strobe with and without an edge, and of the edge (`make energy`) | outside CI | 0.8 CPU min at tt (GNU time around `signoff sim`) | 1.1 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift (`make calibration-phase`) | outside CI | not run on this line | |
 
-In the clean-clone sign-off on 3cdd819 the specification check's runs spanned 168 minutes in all (table above), before the faults, whose dnl fault reruns model_dnl nine times (about 42 minutes more); that run's GNU time figure was not written down before this stop. In the earlier clean-clone `.ci/run`, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
+In the clean-clone sign-off on 3cdd819 the specification check's runs spanned 168 minutes in all (table above). The clean-clone `.ci/run` on commit 54d6fea, whose circuits and benches are those of 3cdd819 and whose values give the same results table, took (GNU time): `signoff run signoff/hipstrobe.toml` 281 CPU minutes and 110 minutes of wall time with four runs at a time, peak 4.5 GB a run, of which the specification check took 58 minutes and the faults 52 (the dnl fault reruns model_dnl nine times, one run after another); `signoff run signoff/slice.toml` 5.9 CPU minutes and 1.8 minutes; the whole `.ci/run` 287 CPU minutes and 113 minutes. In the earlier clean-clone `.ci/run` on the circuits before the model and the logic, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
 minutes of wall time with four runs at a time, peak 4.5 GB a run, `signoff run
 signoff/slice.toml` 3.5 CPU minutes and 1.0 minute, and the whole `.ci/run` 102 CPU minutes and
 27 minutes of wall time (GNU time). The clean-clone run before it, on commit "Wake-up bench: CLK
 moved so that READY lands at the worst phase again on the lighter line; sign-off jobs at 5 GB a
 run; crossings of the new slice", took 125 CPU minutes and 43 minutes with three runs at a time;
 the calibration bench's search and the slice bench's energy transients made the difference
-(design notes). On a machine of two cores the sign-off would take about 55 minutes of wall
-time, inside CI's two hours.
+(design notes). On a machine of two cores the present sign-off would take at least 144 minutes
+of wall time (287 CPU minutes over two cores), over CI's two hours (signoff_cpu in
+signoff/pending).
 
 ## Blocks
 
