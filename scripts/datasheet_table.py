@@ -29,6 +29,8 @@ QUALIFIED = {
     ("dnl_stretch", "tt"): "{} (low, see below)",
     ("dnl_stretch", "slow"): "{} (low, see below)",
     ("dnl_stretch", "margin"): "missed (see below)",
+    ("dnl_slow", "slow"): "{} (low, see below)",
+    ("dnl_slow", "margin"): "{} (high, see below)",
     # The powerdown bench averages within 100 ns of a start with VDDV and every latch at 0 V.
     ("powerdown", "source"): "{}; taken within 100 ns of a start from 0 V, before the leakage "
                              "settles, so it reads low",

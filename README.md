@@ -178,7 +178,7 @@ Peak memory is GNU time's around `signoff sim` of one run (slice: around `signof
 | macro | whole circuit from power-down, 14 periods: hits at leads of 2.0, 1.0 and 0.05 ns, an overflow hit, stray pulses, two idle periods | 3 | 10.0 min (29.9 min) | 4.5 GB |
 | wakeup | whole circuit, PD released at the worst phase | 1 | 3.8 min | 4.5 GB |
 | powerdown | whole circuit in power-down | 1 | 1.0 min | not measured on this design |
-| model_dnl | shaper and line of drawn slices under mismatch (five transients), two schematic sampler copies, the model over 20,000 hits (span in the sign-off on 3cdd819) | 9, and 9 for its planted fault | 4.7 min (42.6 min) | not measured (one whole-line run held 5.4 GB in a plain ngspice run) |
+| model_dnl | shaper and line of drawn slices under mismatch (five transients), two schematic sampler copies, the model over 20,000 hits (span in the sign-off on 3cdd819) | 9, and 2 for its planted fault (row dnl_slow) | 4.7 min (42.6 min) | not measured (one whole-line run held 5.4 GB in a plain ngspice run) |
 | model_agreement | the same line runs with four more TOA hits, the model on those hits | 3 | 6.7 min (20.0 min) | not measured |
 | logic | model, run control and encoder in Icarus, two parameter files | 1 | 0.01 min | not measured |
 | flow | the logic through the stock OpenROAD flow, slow and fast timing, energy bench | 1 | 6.1 min | 0.6 GB (GNU time around `signoff sim`) |
