@@ -42,7 +42,7 @@ calibration.
 
 ## Results
 
-Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv, with the words that the script gives to the cells that their bench is known to misstate (marked "see below" where the reason is below); each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
+Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The row dnl_slow, added since, is from the clean-clone `.ci/run` on commit adf2171 ("Sign-off: the drawn slice's planted fault judged on a row dnl_slow ..."), whose specification check passed 29 of 33 rows and whose values.csv gives every other cell of the table unchanged. The table is written by scripts/datasheet_table.py from those runs' values.csv, with the words that the script gives to the cells that their bench is known to misstate (marked "see below" where the reason is below); each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
 
 The datasheet (doc/datasheet.md) holds the same table with the ports, the pin timing and the curves.
 
@@ -82,9 +82,10 @@ The datasheet (doc/datasheet.md) holds the same table with the ports, the pin ti
 | enable_runts | at most 0 |  | 0 |  | 0 | schematic |
 | enable_settling | at least 10 |  | 2.725 |  | -7.28 (missed) | schematic |
 | encoder_power | at most 4 uW | 31.62 |  |  | -27.6 (missed) | OpenROAD flow |
+| dnl_slow | at most 0.9 LSB |  | 0.5231 (low, see below) |  | 0.377 (high, see below) | model (extracted line) |
 
 Because every sampler takes one offset, the model leaves out the drawn samplers' own offsets,
-which widen alternate codes, so its DNL and dnl_stretch figures at tt and slow are low.
+which widen alternate codes, so its DNL, dnl_stretch and dnl_slow figures at tt and slow are low.
 
 The calibration bench bisects the hit lead at both ends of the window on two samplers at
 the same place of their slices (22 and 54 at tt, 23 and 39 at slow) at reltol = 1e-4 and steps
@@ -135,15 +136,17 @@ reached was drawn and dropped because its enable came too late (design notes).
 
 These are budgets of the architecture, not rows of the specification.
 
-- The sign-off costs 102 CPU minutes against 90 (GNU time of the clean-clone `.ci/run`
-  below). The calibration bench takes 37 of them, since it bisects both ends of the window at
-  reltol = 1e-4, which the convergence run shows it needs (doc/calibration_convergence.md), in
-  8 to 10 whole-line transients a corner of 1.2 to 1.5 CPU minutes each; converged codes come
-  first. At the sign-off's own settings (reltol = 1e-3, steps of up to 180 ps) it took 406 CPU
-  seconds at tt against 681 and moved the row from 0.060 to 0.203 code (`signoff sim`
-  calibration at tt, time_scale=10), so, if slow and fast scale as tt does, its converged
-  settings cost about 15 CPU minutes over the three corners, more than the excess of 12. The macro bench takes 30. The excess stands in
-  signoff/pending (signoff_cpu).
+- The sign-off costs 237 CPU minutes against the plan's 180 with faults (GNU time of the
+  whole clean-clone `.ci/run` on commit adf2171, below). Most of it is in the whole-line benches;
+  the spans of their run folders in that run, four runs at a time, were model_dnl 55.6 minutes
+  (nine runs of five whole-line transients each, where the plan gave one launch), calibration
+  50.7, macro 38.6 and model_agreement 24.4. The calibration bench bisects both ends of the
+  window at reltol = 1e-4, which the convergence run shows it needs
+  (doc/calibration_convergence.md); at the sign-off's own settings (reltol = 1e-3, steps of up
+  to 180 ps) it took 406 CPU seconds at tt against 681 and moved the row from 0.060 to 0.203
+  code (`signoff sim` calibration at tt, time_scale=10). Time-step settings that would shorten
+  model_dnl's line deck moved its taps (design notes). The excess stands in signoff/pending
+  (signoff_cpu).
 - The hit's energy (133 pJ at tt) is over the plan's 90 pJ, and the power row misses (above).
 - VDDV droops 79 mV at a strobe at slow against 50 mV (wakeup bench, `signoff sim` at slow).
 - READY comes 29.0 ns after PD at slow in the whole circuit against 20 ns, because the header's
@@ -186,15 +189,16 @@ Peak memory is GNU time's around `signoff sim` of one run (slice: around `signof
 | slice_energy | the slice bench's slices: the energy of a strobe with and without an edge, and of the edge (`make energy`) | outside CI | 0.8 CPU min at tt (GNU time around `signoff sim`) | 1.1 GB |
 | cal_phase | shaper and line, CALCLK falls delayed by a bisected shift (`make calibration-phase`) | outside CI | not run on this line | |
 
-In the clean-clone sign-off on 3cdd819 the specification check's runs spanned 168 minutes in all (table above). The clean-clone `.ci/run` on commit 54d6fea, whose circuits and benches are those of 3cdd819 and whose values give the same results table, took (GNU time): `signoff run signoff/hipstrobe.toml` 281 CPU minutes and 110 minutes of wall time with four runs at a time, peak 4.5 GB a run, of which the specification check took 58 minutes and the faults 52 (the dnl fault reruns model_dnl nine times, one run after another); `signoff run signoff/slice.toml` 5.9 CPU minutes and 1.8 minutes; the whole `.ci/run` 287 CPU minutes and 113 minutes. In the earlier clean-clone `.ci/run` on the circuits before the model and the logic, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
+In the clean-clone sign-off on 3cdd819 the specification check's runs spanned 168 minutes in all (table above). The clean-clone `.ci/run` on commit 54d6fea, whose circuits and benches are those of 3cdd819 and whose values give the same results table, took (GNU time): `signoff run signoff/hipstrobe.toml` 281 CPU minutes and 110 minutes of wall time with four runs at a time, peak 4.5 GB a run, of which the specification check took 58 minutes and the faults 52, since the drawn slice's fault then reran the dnl row's nine model_dnl runs one after another (signoff gives each of the three faults one of the four jobs); `signoff run signoff/slice.toml` 5.9 CPU minutes and 1.8 minutes; the whole `.ci/run` 287 CPU minutes and 113 minutes. The same run on b6c25d0, with the same benches, took 128 minutes and 328 CPU minutes, over CI's two hours. That fault is now judged on the row dnl_slow, the dnl row's first two runs at slow. The clean-clone `.ci/run` on commit adf2171, whose runs give the same values and the row dnl_slow, took (GNU time): `signoff run signoff/hipstrobe.toml` 230 CPU minutes and 66 minutes of wall time with four runs at a time, peak 4.5 GB a run, of which the specification check took 56 minutes and the faults 10; `signoff run signoff/slice.toml` 7.1 CPU minutes and 2.4 minutes; the whole `.ci/run` 237 CPU minutes and 69 minutes. In the earlier clean-clone `.ci/run` on the circuits before the model and the logic, `signoff run signoff/hipstrobe.toml` took 99 CPU minutes and 26
 minutes of wall time with four runs at a time, peak 4.5 GB a run, `signoff run
 signoff/slice.toml` 3.5 CPU minutes and 1.0 minute, and the whole `.ci/run` 102 CPU minutes and
 27 minutes of wall time (GNU time). The clean-clone run before it, on commit "Wake-up bench: CLK
 moved so that READY lands at the worst phase again on the lighter line; sign-off jobs at 5 GB a
 run; crossings of the new slice", took 125 CPU minutes and 43 minutes with three runs at a time;
 the calibration bench's search and the slice bench's energy transients made the difference
-(design notes). On a machine of two cores the present sign-off would take at least 144 minutes
-of wall time (287 CPU minutes over two cores), over CI's two hours (signoff_cpu in
+(design notes). On a machine of two cores the present CI would take at least 118 minutes of
+wall time (237 CPU minutes over two cores), with no margin against its two hours, since the
+same benches have taken 14% longer from one run to the next on this machine (signoff_cpu in
 signoff/pending).
 
 ## Blocks

@@ -78,7 +78,7 @@ first TOA code at the CLK fall after its strobe, and TOA_CODE shows it with its 
 
 ## Results
 
-Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The table is written by scripts/datasheet_table.py from that run's values.csv, with the words that the script gives to the cells that their bench is known to misstate (marked "see below" where the reason is under "What was not run, and what is not met"); each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
+Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (empty HOME, ../shared beside the clone, CI=true) on commit 3cdd819 ("Logic flow script through the kit's OpenROAD flow at slow and fast, the encoder's power row and the goal on the power with the encoder; pending rows for the flow's setup slack and the encoder's energy"). Its specification check passed 28 of 32 rows; power, enable_settling, logic_setup, encoder_power and the goal power_with_encoder_uw (94.7 uW) missed and stand in signoff/pending. That run's tests failed on one test file whose inputs were not committed; the next commit mended the test alone (221 tests pass in a clean clone). The row dnl_slow, added since, is from the clean-clone `.ci/run` on commit adf2171 ("Sign-off: the drawn slice's planted fault judged on a row dnl_slow ..."), whose specification check passed 29 of 33 rows and whose values.csv gives every other cell of the table unchanged. The table is written by scripts/datasheet_table.py from those runs' values.csv, with the words that the script gives to the cells that their bench is known to misstate (marked "see below" where the reason is under "What was not run, and what is not met"); each cell is the worst of the corner's runs (temperatures and mismatch samples), and the margin is that of the worst corner, in the row's unit. "extracted" means that the bench held the drawn slice's extraction (capacitance only), "schematic" that every block was simulated from its schematic with junction areas and estimated wire loads, "model" the real-number model with its parameters from the same run's transistor simulations.
 
 | row | limit | tt | slow | fast | margin | source |
 |---|---|---|---|---|---|---|
@@ -116,6 +116,7 @@ Every figure below is from the whole `signoff run` of a clean-clone `.ci/run` (e
 | enable_runts | at most 0 |  | 0 |  | 0 | schematic |
 | enable_settling | at least 10 |  | 2.725 |  | -7.28 (missed) | schematic |
 | encoder_power | at most 4 uW | 31.62 |  |  | -27.6 (missed) | OpenROAD flow |
+| dnl_slow | at most 0.9 LSB |  | 0.5231 (low, see below) |  | 0.377 (high, see below) | model (extracted line) |
 
 ## Curves
 
@@ -160,9 +161,9 @@ Cells of the table marked "see below":
 - parity_skew: the parity skew holds at tt and fast. It misses at slow, where the parity bench's
   1-ns strobe ends before the drawn samplers decide, so the sign-off's slow figure is not the
   slice's.
-- dnl and dnl_stretch: because every sampler takes one offset, the model leaves out the drawn
-  samplers' own offsets, which widen alternate codes, so its DNL and dnl_stretch figures at tt
-  and slow are low.
+- dnl, dnl_stretch and dnl_slow: because every sampler takes one offset, the model leaves out
+  the drawn samplers' own offsets, which widen alternate codes, so its DNL, dnl_stretch and
+  dnl_slow figures at tt and slow are low.
 
 Not run for this datasheet: the crossings, the calibration convergence and the phase sweep on the
 present benches (their last results are in doc/crossings.md, doc/calibration_convergence.md and

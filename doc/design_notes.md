@@ -431,18 +431,19 @@ Figures name the bench and corner that showed them.
   CI's 7,200 s, with the benches of 54d6fea, whose run took 113. The faults took 60 of them:
   signoff splits the run's jobs among the three planted faults, one job each at four (the
   command lines in its fault logs), and the drawn slice's fault, judged on the dnl row, reran
-  model_dnl nine times one after another, 6 to 8 minutes each. Of one model_dnl run at tt, alone,
-  the line deck took 356 CPU seconds: 80 for the line run (6 of them its operating point, 511 time
-  points) and 50 to 75 for each of the four others, whose edges pass few taps but whose 96
-  samplers strobe and whose line resets as in the line run (ngspice's own statistics and
-  timestamps). Time-step settings were tried on that deck and dropped: `trtol=3` or `7` cut the
-  line run's time points by about a third but moved its taps by up to 8 ps (2.3 to 2.5 ps rms)
-  and the line's length by 160 ps; a maximum step of 100 or 200 ps saved 13 to 15% and moved
-  slice clocks by up to 4.5 ps; a stop at 7.5 ns instead of 9 ns left the 2-ns hit's thermometer
-  at 39 taps against 58. The fault is
-  now judged on the row dnl_slow, the dnl row's limit on its first two runs at slow, the least
-  that signoff takes, where the fault read 1.007 and 0.984 LSB in that sign-off; those runs are
-  the dnl row's own (seeds 1 and 2). The CPU budget stays open (signoff_cpu).
+  model_dnl's nine runs one after another, about 6.6 minutes each on average. Of one model_dnl
+  run at tt on one thread, the line deck took 356 CPU seconds: 80 for the line run (6 of them its
+  operating point, 511 time points) and 50 to 75 for each of the four others, whose edges pass
+  fewer taps but whose 96 samplers strobe and whose line resets as in the line run (ngspice's
+  own statistics and timestamps). Time-step settings were tried on that deck and dropped:
+  `trtol=3` or `7` cut the line run's time points by about a third but moved its taps by up to
+  8 ps (2.3 to 2.5 ps rms) and the line's length by 160 ps; a maximum step of 100 or 200 ps saved
+  13 to 15% and moved slice clocks by up to 4.5 ps; a stop at 7.5 ns instead of 9 ns left the
+  2-ns hit's thermometer at 39 taps against 58. The fault is now judged on the row dnl_slow, the
+  dnl row's limit on its first two runs at slow, the fewest that signoff takes, where the fault
+  read 1.007 and 0.984 LSB in that sign-off; those runs are the dnl row's own (seeds 1 and 2).
+  The clean-clone `.ci/run` on adf2171 then took 69 minutes and 237 CPU minutes, its faults 10
+  minutes. The CPU budget stays open (signoff_cpu).
 - **Idle reference right after a hit.** The macro bench took its idle period straight after the
   last hit's CAL2, whose period still holds the mode change, the line reset's release and the
   recharge of VDDV (861 fJ at tt against 227 fJ two periods later). The bench now ends in two
